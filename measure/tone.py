@@ -1,0 +1,92 @@
+# =============================================================================
+# tone.py : THD, gain and supply power from a coherent tone
+# =============================================================================
+
+import os
+
+import numpy as np
+
+from measure.wave import (MeasureError, differential, main_guard, phase_ends, read_wrdata,
+                          report, run_dir, sample)
+
+COLUMNS = ["time", "v(phi2)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(vdd)", "i(vdd)"]
+SETTLING = 40
+SAMPLES = 80
+CYCLES = 1
+
+
+# -----------------------------------------------------------------------------
+# Spectrum
+# -----------------------------------------------------------------------------
+def spectrum(record, cycles):
+    """Fundamental and harmonic amplitudes of a coherent record."""
+    record = np.asarray(record, dtype=float)
+    count = record.size
+    if count < 4 or cycles < 1 or 2 * cycles >= count:
+        raise MeasureError("the record cannot hold the tone")
+    bins = np.fft.rfft(record - record.mean()) / count
+    fundamental = abs(bins[cycles])
+    if fundamental == 0:
+        raise MeasureError("no tone in the record")
+    harmonics = []
+    order = 2
+    while order * cycles <= count // 2:
+        harmonics.append(abs(bins[order * cycles]))
+        order += 1
+    return fundamental, np.array(harmonics)
+
+
+def thd_db(record, cycles=CYCLES):
+    fundamental, harmonics = spectrum(record, cycles)
+    distortion = np.sqrt(np.sum(harmonics ** 2))
+    if distortion == 0:
+        raise MeasureError("no distortion at all: the record is not a simulation")
+    return 20 * np.log10(distortion / fundamental)
+
+
+def gain_db(inputs, outputs, cycles=CYCLES):
+    return 20 * np.log10(spectrum(outputs, cycles)[0] / spectrum(inputs, cycles)[0])
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+def average_power(time, voltage, current, start, stop):
+    """Mean power delivered by a source (ngspice gives its current flowing in)."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError("the power window lies outside the waveform")
+    window = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[window], [stop]))
+    power = -np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    return np.trapezoid(power, grid) / (stop - start)
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def measure(columns):
+    instants = phase_ends(columns, "v(phi2)")
+    if instants.size < SETTLING + SAMPLES:
+        raise MeasureError(f"{instants.size} phase-2 ends, {SETTLING + SAMPLES} needed")
+    instants = instants[SETTLING:SETTLING + SAMPLES]
+    period = np.median(np.diff(instants))
+    time = columns["time"]
+    inputs = sample(time, differential(columns, "v(vinp)", "v(vinn)"), instants)
+    outputs = sample(time, differential(columns, "v(voutp)", "v(voutn)"), instants)
+    power = average_power(time, columns["v(vdd)"], columns["i(vdd)"],
+                          instants[-1] - SAMPLES * period, instants[-1])
+    return [
+        ("thd_db", thd_db(outputs)),
+        ("gain_db", gain_db(inputs, outputs)),
+        ("power_mw", power * 1e3),
+        ("vout_pp_v", 2 * 2 * spectrum(outputs, CYCLES)[0]),
+    ]
+
+
+def main():
+    columns = read_wrdata(os.path.join(run_dir(), "wave.dat"), COLUMNS)
+    report(measure(columns))
+
+
+if __name__ == "__main__":
+    main_guard(main)
