@@ -42,11 +42,14 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 
 .save v(vdd) v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
+* the C_DC plate latch has no preferred state before the first p1d edge
+.nodeset v(xdut.xnet.hold)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
-tran 0.2n 7.53u
+option numdgt=12
+tran 2n 7.53u
 wrdata wave.dat v(vdd) v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .endc
 

@@ -41,11 +41,14 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 
 .save v(phi1) v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(xdut.p2)
 
+* the C_DC plate latch has no preferred state before the first p1d edge
+.nodeset v(xdut.xnet.hold)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
-tran 0.2n 18.78u
+option numdgt=12
+tran 2n 18.78u
 wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.p2)
 .endc
 

@@ -75,23 +75,29 @@ def corner_frequency(impulse, rate):
 # -----------------------------------------------------------------------------
 # Input timing (design review R9)
 # -----------------------------------------------------------------------------
-def input_moved_pct(columns, instants, switch, inputs, supply):
-    """Largest input movement between the sampling instant and the opening of
-    the sampling switch, in percent of that side's return-to-zero step."""
+def input_moved_pct(columns, instants, switch, plus, minus, step, supply):
+    """Largest move of the differential input between the sampling instant and
+    the opening of the sampling switch, in percent of the input step.
+
+    Only cycles that carry the step are read. The switch's own feedthrough is
+    common mode and cancels here.
+    """
     time = columns["time"]
     opening = crossings(time, columns[switch], 0.25 * supply, falling=True)
-    worst = 0.0
+    signal = columns[plus] - columns[minus]
+    worst = None
     for instant in instants:
         later = opening[opening > instant]
         if later.size == 0:
             continue
-        for name in inputs:
-            valid = sample(time, columns[name], [instant])[0]
-            moved = sample(time, columns[name], [later[0]])[0]
-            step = supply - valid
-            if step <= 0:
-                raise MeasureError(f"{name} is not below the supply while valid")
-            worst = max(worst, abs(moved - valid) / step * 100.0)
+        valid = sample(time, signal, [instant])[0]
+        if abs(valid) < 0.5 * abs(step):
+            continue
+        moved = sample(time, signal, [later[0]])[0]
+        value = abs(moved - valid) / abs(step) * 100.0
+        worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise MeasureError("no sampling instant with the step is followed by a switch opening")
     return worst
 
 
@@ -105,12 +111,13 @@ def measure(columns):
     inputs = sample(time, differential(columns, "v(vinp)", "v(vinn)"), instants)
     outputs = sample(time, differential(columns, "v(voutp)", "v(voutn)"), instants)
     impulse = impulse_from_step(inputs, outputs)
+    step = inputs[-1] - inputs[0]
     dc = frequency_response(impulse, 0.0, rate)[0].real
     if dc <= 0:
         raise MeasureError("the output moves against the input")
     gain_50k, gain_2m = np.abs(frequency_response(impulse, [50e3, 2e6], rate))
     supply = np.max(columns["v(phi2)"])
-    moved = input_moved_pct(columns, instants, "v(xdut.p2)", ["v(vinp)", "v(vinn)"], supply)
+    moved = input_moved_pct(columns, instants, "v(xdut.p2)", "v(vinp)", "v(vinn)", step, supply)
     return [
         ("f3db_khz", corner_frequency(impulse, rate) / 1e3),
         ("gain_50k_db", 20 * np.log10(gain_50k)),

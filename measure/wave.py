@@ -44,8 +44,11 @@ def read_wrdata(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # ngspice steps below the printed resolution at breakpoints: keep the later row
+    data = data[np.concatenate((steps > 0, [True]))]
     columns = {name: data[:, index] for index, name in enumerate(header)}
     missing = [name for name in names if name not in columns]
     if missing:

@@ -119,16 +119,31 @@ def test_early_input_return_is_seen():
 
 
 @pytest.mark.parametrize("moved_side", ["v(vinp)", "v(vinn)"])
-def test_input_moved_takes_the_worse_side(moved_side):
+def test_input_moved_is_differential(moved_side):
     columns = filter_waves()
     other = "v(vinn)" if moved_side == "v(vinp)" else "v(vinp)"
     time = columns["time"]
     instants = np.arange(30, 40) * synth.PERIOD + 121.5e-9
-    # a 6 mV jump on one side and 1.2 mV on the other, just before the switch opens
+    # 6 mV on one side and 1.2 mV on the other just before the switch opens:
+    # 4.8 mV of differential move against a 0.1 V step
     bump = ((time % synth.PERIOD) > 123.0e-9) & ((time % synth.PERIOD) < 124.5e-9)
     columns[moved_side] = columns[moved_side] + 6e-3 * bump
     columns[other] = columns[other] + 1.2e-3 * bump
-    moved = input_moved_pct(columns, instants, "v(xdut.p2)", ["v(vinp)", "v(vinn)"], 1.2)
-    # after the 0.1 V step vinp is valid at 0.65 V and vinn at 0.55 V
-    valid = 0.65 if moved_side == "v(vinp)" else 0.55
-    assert moved == pytest.approx(6e-3 / (1.2 - valid) * 100, rel=1e-6)
+    moved = input_moved_pct(columns, instants, "v(xdut.p2)", "v(vinp)", "v(vinn)", 0.1, 1.2)
+    assert moved == pytest.approx(4.8, rel=1e-6)
+
+
+def test_common_feedthrough_is_not_a_move():
+    columns = filter_waves()
+    time = columns["time"]
+    bump = ((time % synth.PERIOD) > 123.0e-9) & ((time % synth.PERIOD) < 124.5e-9)
+    columns["v(vinp)"] = columns["v(vinp)"] + 5e-3 * bump
+    columns["v(vinn)"] = columns["v(vinn)"] + 5e-3 * bump
+    assert figures(columns)["input_moved_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_input_moved_needs_a_step_cycle():
+    columns = filter_waves()
+    instants = np.arange(5, 15) * synth.PERIOD + 121.5e-9
+    with pytest.raises(MeasureError):
+        input_moved_pct(columns, instants, "v(xdut.p2)", "v(vinp)", "v(vinn)", 0.1, 1.2)

@@ -14,7 +14,8 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 @pytest.mark.parametrize("name", ["wave_extra_field.dat", "wave_not_number.dat", "wave_nan.dat",
-                                  "wave_no_time_first.dat", "wave_empty.dat", "no_such_file.dat"])
+                                  "wave_no_time_first.dat", "wave_empty.dat", "wave_time_backwards.dat",
+                                  "no_such_file.dat"])
 def test_bad_files_fail(name):
     with pytest.raises(MeasureError):
         read_wrdata(os.path.join(CASES, name), ["time"])
@@ -53,3 +54,11 @@ def test_sample_outside_fails():
         sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
     with pytest.raises(MeasureError):
         sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [])
+
+
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    path = tmp_path / "wave.dat"
+    synth.write(path, {"time": np.array([0.0, 1e-9, 1e-9, 2e-9]), "v(a)": np.array([0.0, 0.4, 0.6, 1.0])})
+    columns = read_wrdata(str(path), ["time", "v(a)"])
+    assert list(columns["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(columns["v(a)"]) == [0.0, 0.6, 1.0]
