@@ -24,10 +24,10 @@ bench:
 # Generated capacitor section
 # -----------------------------------------------------------------------------
 caps:
-	$(PYTHON) circuits/atalf_scnet_design.py --write circuits/atalf_scnet.spice
+	$(PYTHON) circuits/atalf_scnet_design.py --write
 
 check-caps:
-	$(PYTHON) circuits/atalf_scnet_design.py --check circuits/atalf_scnet.spice
+	$(PYTHON) circuits/atalf_scnet_design.py --check
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -46,16 +46,9 @@ Rsrc   out n3   500
 * -----------------------------------------------------------------------------
 Vdd    vdd  0  {vdd}
 
-Ibp    vbp  0    10u
-XMBP   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibn    vdd  vbn  10u
-XMBN   vbn  vbn  0    0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Ibc    vdd  vbc  10u
-XMBC   vbc  vbc  sbc  0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRBC   sbc  0    0    rppd w=0.5u l=38u b=0
-XCBP   vdd  vbp  cap_cmim w=30u l=30u
-XCBN   vbn  0    cap_cmim w=30u l=30u
-XCBC   vbc  0    cap_cmim w=30u l=30u
+* the IP's own bias, so that the currents follow the corner
+Xbias  vdd  vbp  vbn  vbc  vdd  0  atalf_bias
+.nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45
 
 * raw phases, delayed phases, C_DC plate drives
 Xp1    p1    0  phase lead=1.5n  long={tlong1+0.5n}
@@ -129,11 +122,16 @@ XW2N   o1n   0  cparasitic c=60f
 * -----------------------------------------------------------------------------
 * The CM error is read at the end of every phase 1, less the value it settles
 * to at the end of its run, so a static offset does not count. The ratio of
-* successive errors is taken only while the earlier one lies between 2 mV and
-* 200 mV. Below 2 mV a settled start would give a meaningless ratio, and above
-* 200 mV the outputs clip at ground during power-up. Each figure is the largest
-* such ratio of its run (0 if none qualifies), and a run that ends more than
-* 50 mV from VDD/2 gives 1.
+* successive errors is taken only while the earlier one lies between 5 mV and
+* 200 mV. Below 5 mV a slow residual of a few mV, not the loop, sets the
+* ratio, and above 200 mV the outputs clip at ground at power-up. Each figure
+* is the largest such ratio of its run. A run in which no error qualifies
+* gives 1, because its start or kick did not reach the loop, and so does a run
+* that ends more than 50 mV from VDD/2.
+* From the 0 V start the bias block starts too, and its reference settles over
+* about 15 cycles with cmc tracking it, so that run's ratio follows the bias
+* and not the loop. cm_ratio is therefore the worse of the two kicked runs, and
+* the 0 V start is judged by where it ends (cm_zero_end_mv).
 .control
 tran 100p 15000n uic
 linearize v(o1p) v(o1n)
@@ -154,12 +152,14 @@ while run lt 3
   let first = 40*run
   let final = err[first + 39]
   let worst = 0
+  let counted = 0
   let k = first
   while k lt first + 38
     let now  = abs(err[k] - final)
     let next = abs(err[k + 1] - final)
-    if now gt 2e-3
+    if now gt 5e-3
       if now lt 0.2
+        let counted = counted + 1
         if next/now gt worst
           let worst = next/now
         end
@@ -170,6 +170,9 @@ while run lt 3
   if abs(final) gt 0.05
     let worst = 1
   end
+  if counted eq 0
+    let worst = 1
+  end
   let ratio[run] = worst
   let run = run + 1
 end
@@ -177,8 +180,9 @@ end
 let cm_ratio_zero  = ratio[0]
 let cm_ratio_plus  = ratio[1]
 let cm_ratio_minus = ratio[2]
-let cm_ratio       = vecmax(ratio)
-print cm_ratio_zero cm_ratio_plus cm_ratio_minus cm_ratio
+let cm_ratio       = max(ratio[1], ratio[2])
+let cm_zero_end_mv = abs(err[39]) * 1000
+print cm_ratio_zero cm_zero_end_mv cm_ratio_plus cm_ratio_minus cm_ratio
 .endc
 
 .end

@@ -105,16 +105,9 @@ XWON   outn  0  cparasitic c=60f
 * -----------------------------------------------------------------------------
 Vdd    vdd  0  {vdd}
 
-Ibp    vbp  0    10u
-XMBP   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibn    vdd  vbn  10u
-XMBN   vbn  vbn  0    0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Ibc    vdd  vbc  10u
-XMBC   vbc  vbc  sbc  0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRBC   sbc  0    0    rppd w=0.5u l=38u b=0
-XCBP   vdd  vbp  cap_cmim w=30u l=30u
-XCBN   vbn  0    cap_cmim w=30u l=30u
-XCBC   vbc  0    cap_cmim w=30u l=30u
+* the IP's own bias, so that the currents follow the corner
+Xbias  vdd  vbp  vbn  vbc  vdd  0  atalf_bias
+.nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45
 
 Von    onsrc  0  {vdd}
 Ron    onsrc  on  100

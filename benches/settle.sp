@@ -45,16 +45,9 @@ Rsrc   out n3   500
 * -----------------------------------------------------------------------------
 Vdd    vdd  0  {vdd}
 
-Ibp    vbp  0    10u
-XMBP   vbp  vbp  vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibn    vdd  vbn  10u
-XMBN   vbn  vbn  0    0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Ibc    vdd  vbc  10u
-XMBC   vbc  vbc  sbc  0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRBC   sbc  0    0    rppd w=0.5u l=38u b=0
-XCBP   vdd  vbp  cap_cmim w=30u l=30u
-XCBN   vbn  0    cap_cmim w=30u l=30u
-XCBC   vbc  0    cap_cmim w=30u l=30u
+* the IP's own bias, so that the currents follow the corner
+Xbias  vdd  vbp  vbn  vbc  vdd  0  atalf_bias
+.nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45
 
 * raw phases, delayed phases, C_DC plate drives
 Xp1    p1    0  phase lead=1.5n  long={tlong1+0.5n}

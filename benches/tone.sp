@@ -6,15 +6,21 @@ ATALF tone: 100 kHz return-to-zero tone through the whole filter
 .include circuits/atalf_filter.spice
 
 .param period = 125n
+.param ramp   = 1u
 .param ftone  = {1 / (80 * period)}
 .param swing  = 0.5
 
 * -----------------------------------------------------------------------------
 * Supply, enable, clocks
 * -----------------------------------------------------------------------------
-Vdd    vdd   0     {vdd}
-Vphi1  phi1s 0     PULSE(0 {vdd} 1n 1n 1n 57.5n {period})
-Vphi2  phi2s 0     PULSE(0 {vdd} 63.5n 1n 1n 57.5n {period})
+* The filter powers up from a supply ramp, which avoids an operating point
+* of the whole circuit at full supply (it fails to converge at slow_cold).
+* The receiver's clock driver shares the ramping supply.
+Vdd    vdd   0     PWL(0 0 {ramp} {vdd})
+Vck1   ck1   0     PULSE(0 1 1n 1n 1n 57.5n {period})
+Vck2   ck2   0     PULSE(0 1 63.5n 1n 1n 57.5n {period})
+Bphi1  phi1s 0     V = v(vdd) * v(ck1)
+Bphi2  phi2s 0     V = v(vdd) * v(ck2)
 Rphi1  phi1s phi1  100
 Rphi2  phi2s phi2  100
 
@@ -47,7 +53,7 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2n 15.13u
+tran 2n 15.76u
 wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(vdd) i(vdd)
 .endc
 

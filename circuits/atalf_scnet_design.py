@@ -174,15 +174,25 @@ def section(counts, trims):
     return lines
 
 
-def write(lines):
+def replaced(lines):
     with open(NETLIST) as handle:
         text = handle.read().splitlines()
     if BEGIN not in text or END not in text:
         sys.exit(f"{NETLIST}: marker lines not found")
     first, last = text.index(BEGIN), text.index(END)
-    text[first:last + 1] = lines
+    return text[:first] + lines + text[last + 1:], text
+
+
+def write(lines):
+    text, _ = replaced(lines)
     with open(NETLIST, "w") as handle:
         handle.write("\n".join(text) + "\n")
+
+
+def check(lines):
+    text, committed = replaced(lines)
+    if text != committed:
+        sys.exit(f"{NETLIST}: the capacitor section differs from what this script types")
 
 
 # -----------------------------------------------------------------------------
@@ -233,6 +243,9 @@ def main():
     if "--write" in sys.argv[1:]:
         write(section(counts, trims))
         print(f"wrote {NETLIST}")
+    if "--check" in sys.argv[1:]:
+        check(section(counts, trims))
+        print(f"{NETLIST} holds the typed capacitor section")
 
 
 if __name__ == "__main__":

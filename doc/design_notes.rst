@@ -9,3 +9,108 @@ Each entry records one failure met while the circuits were designed: what
 failed, its cause and its fix. Figures name the run that produced them and are
 from the schematic unless stated.
 
+1. C_DC plates moved while their switched plate floated
+-------------------------------------------------------
+
+The C_DC plate inverters were first driven straight from p1d, p1db, p2d and
+p2db. Each plate then also moved at the end of its phase, while its switched
+plate floated between the x switch and the ground switch. The floating plates
+were pulled below ground, x1 fell to -0.26 V, o1 dipped to 0.33 V and the off
+outputs were kicked to 1.39 V. The step response was 0.6% off the design
+script. A NOR latch in atalf_scnet, set by p1d and reset by p2d, now drives
+every plate inverter, so each plate's second edge lands while its switched
+plate is at ground. x stays above -0.08 V and the step matches the script
+within 0.04% (network with stand-in amplifiers, tt, 150 periods, scratch run).
+
+2. Plate latch at the operating point
+-------------------------------------
+
+The latch has no preferred state before the first p1d edge, and the operating
+point left it near its metastable point (hold and holdb at 0.56 to 0.71 V).
+The whole-filter benches set `.nodeset v(xdut.xnet.hold)=0`.
+
+3. Output node hidden behind the port
+-------------------------------------
+
+The cm bench probes o2p and o2n inside the top, which do not exist as inner
+nets when the op-amp output is the port net itself. A 5 ohm kit Rparasitic
+route from o2p to voutp keeps them as nets of atalf_filter.
+
+4. Input movement read at the pin
+---------------------------------
+
+The first measure of the input's movement at the sampling switch (design
+review R9) read each input pin against its own return-to-zero step and gave
+1.1% at tt. The figure was the ground switch's own gate feedthrough, about
+5 mV common mode for 0.2 ns, not the input leaving its valid level. The measure
+now reads the differential input against the input step, over the cycles that
+carry the step.
+
+5. Simulation time of the whole filter
+--------------------------------------
+
+One 150-period response run took 11 min 46 s of CPU at tt, about 4.7 s a
+period against the 1.2 s that the plan assumed. The decks' `tran 0.2n` forced
+a 0.2 ns maximum step. With `tran 2n` the 60-period cm run at tt took 3 min 30 s
+against 4 min 35 s and gave the same figures within 0.004 mV. The default
+reltol of 1e-3 ran 2.6 times faster still but moved err_a1_mv from 34.87 to
+32.47 mV, so every run keeps reltol = 1e-4.
+
+6. Common-mode slips in the network leave the output common mode alone
+----------------------------------------------------------------------
+
+Three slips in the C_DC branches of atalf_scnet were tried as candidates for
+the planted fault of the cm row, each from `signoff sim` of the cm bench with
+a patched copy:
+
+- every C_DC of C_IN at four units, equal to C_IN (tt): err_a1_mv = 34.98 mV
+- the C_DC of C_d wired to the plate of the opposite sense (tt): 33.09 mV
+- only the positive side's C_DC of C_IN at four units (tt and slow_cold):
+  34.13 mV and 20.36 mV
+
+against 34.87 mV for the clean copy at tt. A C_DC error moves the x nodes'
+common mode (and, on one side only, adds a differential offset), but the
+switched-capacitor CMFB integrates the output common mode back to VDD/2 every
+phase whatever the x nodes carry. None of these slips fails the cm row, so the
+planted fault of the cm row is a slip in the CMFB's own capacitor network,
+where the output common mode is set.
+
+7. Operating point of the whole filter at slow_cold
+---------------------------------------------------
+
+The response and tone benches started from an operating point at full supply,
+which failed at slow_cold ("timestep too small"). The benches now power the
+filter up from a 1 us supply ramp, with the clocks following the supply, so
+the operating point is taken at 0 V. The step (cycle 20) and the tone's
+sampled window (cycle 40 on) come well after the ramp. The first phase edges
+during the ramp lie below the sampling threshold, so the tone run was
+lengthened by five periods.
+
+8. Block benches on an ideal bias
+---------------------------------
+
+The op-amp benches first took vbp, vbn and vbc from ideal 10 uA sources. With
+the IP's own constant-gm bias, whose reference is 6.1 uA at slow_cold and
+15.4 uA at fast_hot, two figures moved. At fast_hot the fold sinks enter
+triode, the loop's DC gain falls to 43 dB and settling to 0.1% takes 43 ns
+(A1) and 73 ns (A2), against 21 to 26 ns on the ideal bias and the 40 ns row.
+From a 0 V start the bias also starts in the same run, and the CM error then
+follows the reference as it settles over about 15 cycles, so the zero-start
+ratio of design review R1 read 1.11 at tt and 20.8 at slow_cold. Every block
+bench now uses atalf_bias. The CM loop's ratio is taken from the two kicked
+runs (0.15 to 0.26), and the zero start is judged by where it ends (16 to
+29 mV from VDD/2). The settling miss at fast_hot is open.
+
+9. Output noise, first attempt
+------------------------------
+
+The noise estimate is 609 uV rms at tt and 85 C against 250 uV: kT/C gives
+140 uV and the op-amps 593 uV (``signoff sim signoff/atalf.toml noise --corner
+tt``). Each op-amp's sampled closed-loop output noise is about 590 uV rms, and
+at 10 MHz the input pair, the fold sinks and the first-stage loads each add 14
+to 20 nV/rtHz at the output. The op-amp noise then enters the network twice:
+as the charge that the switched capacitors carry away from the x node (C_x
+v_n, with C_x of 3.7 pF on x1), and as the error on the sampled output. The
+plan's 100 uV for the op-amps assumed neither the fold and load noise nor the
+C_x / C_IN noise gain. Lowering it needs more input-pair gm against the
+folding devices, less noise bandwidth, or larger capacitors, and is open.
