@@ -92,8 +92,8 @@ lengthened by five periods.
 The op-amp benches first took vbp, vbn and vbc from ideal 10 uA sources. With
 the IP's own constant-gm bias, whose reference is 6.1 uA at slow_cold and
 15.4 uA at fast_hot, two figures moved. At fast_hot the fold sinks enter
-triode, the loop's DC gain falls to 43 dB and settling to 0.1% takes 43 ns
-(A1) and 73 ns (A2), against 21 to 26 ns on the ideal bias and the 40 ns row.
+triode, the loop's DC gain falls to 43 dB and settling to 0.1% takes 73 ns
+(A1) and 43 ns (A2), against 21 to 26 ns on the ideal bias and the 40 ns row.
 From a 0 V start the bias also starts in the same run, and the CM error then
 follows the reference as it settles over about 15 cycles, so the zero-start
 ratio of design review R1 read 1.11 at tt and 20.8 at slow_cold. Every block

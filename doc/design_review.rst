@@ -66,7 +66,7 @@ The table lists every finding with its fix and the run that covers it.
      - blocks settle
      - GBW, gm2, turn-on and settling budgets restated at slow_cold.
      - ``settle``: 26.4 ns at tt and 31.0 ns at slow_cold, met. At fast_hot
-       43.2 ns (A1) and 73.2 ns (A2) miss the 40 ns row, because the bias
+       73.2 ns (A1) and 43.2 ns (A2) miss the 40 ns row, because the bias
        reference rises to 15.4 uA and the fold sinks enter triode (DC gain
        43 dB in ``loop``). Pending.
    * - R5
@@ -90,7 +90,8 @@ The table lists every finding with its fix and the run that covers it.
      - The CM budget undercounted the CMFB offset.
      - minor
      - CMFB offset budget 10 mV 3 sigma, every unit its own instance.
-     - ``cm`` with 10 seeds at tt: 15.1 to 57.3 mV, 3 of 20 values over
+     - ``cm`` with 10 seeds at tt, in a run made before the op-amp's last
+       revision: 15.1 to 57.3 mV, 3 of 20 values over
        50 mV. slow_cold and fast_hot samples not run yet, and the CMFB input
        offset is not printed beside err_mv yet. Pending.
    * - R8
@@ -106,7 +107,8 @@ The table lists every finding with its fix and the run that covers it.
      - blocks response rows
      - Input valid until 2 ns after phi2 falls, then a 2 ns edge through
        500 ohm.
-     - ``response``: the differential input moves RESP_MOVED of the step
+     - ``response``: the differential input moves 1.2e-6 % (tt), 4.8e-8 % (slow_cold) and 5.6e-5 %
+       (fast_hot) of the step
        between the sampling instant and the switch opening (row
        input_timing, at most 0.1%).
    * - R10

@@ -42,7 +42,7 @@ def main():
     network = 20 * np.log10(np.abs(transfer.from_input(caps, frequency, RATE)))
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.semilogx(frequency / 1e3, network, color="0.6", linewidth=3, label="network, section 3")
+    axis.semilogx(frequency / 1e3, network, color="0.6", linewidth=3, label="capacitor network, ideal op-amps")
     axis.semilogx(frequency / 1e3, measured, color="C0", linewidth=1.2, label="transistors, tt")
     axis.axhline(-3, color="0.8", linewidth=0.8)
     axis.set_xlabel("frequency (kHz)")

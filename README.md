@@ -33,7 +33,36 @@ The capacitor section of `atalf_scnet.spice` is typed by `circuits/atalf_scnet_d
 
 The table lists the figures of this first cut. Every figure is from the schematic with estimated wire loads, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` (one bench at one corner a run) on this revision. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
 
-RESULTS
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| -3 dB frequency (kHz) | 460 to 540 | 498.6 | 498.8 | 484.0 | met |
+| gain at 50 kHz (dB) | -0.5 to 0.5 | -0.015 | -0.012 | -0.203 | met |
+| attenuation at 2 MHz (dB) | at least 20, tt | 22.50 | 22.50 | 22.58 | met |
+| tone gain at 100 kHz (dB) | -0.5 to 0.5 | -0.020 | -0.017 | -0.224 | met |
+| THD, 100 kHz, 0.5 Vpp (dB) | at most -50 | -98.2 | -99.2 | -79.2 | met on the schematic |
+| power (mW) | at most 1.0, tt | 0.762 | 0.473 | 1.207 | met |
+| output noise, 85 C, estimate (uV rms) | at most 250 | 609 | 763 | 539 | missed |
+| output CM error (mV) | at most 50 | 34.9 | 20.2 | 22.4 | met |
+| output CM error, 10 seeds (mV) | at most 50 | 57.3 (earlier op-amp revision) | not run | not run | missed at tt |
+| settling to 0.1%, A1 / A2 (ns) | at most 40 | 26.4 / 22.3 | 31.0 / 28.1 | 73.2 / 43.2 | missed at fast_hot |
+| DM phase margin, A1 / A2 (deg) | at least 45 | 84.5 / 82.7 | 85.9 / 84.7 | 74.2 / 70.1 | met |
+| CM phase margin (deg) | at least 45 | 70.1 | 68.0 | 72.0 | met |
+| bias start-up, 0.1 and 100 us ramps (uA) | at least 4 | 9.99 | 6.13 | 15.41 | met |
+| model corner against transistors (%) | at most 3 | no model yet | | | pending |
+
+The table below gives the project's own rows, from the same runs.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| CM error ratio a cycle after a cmc kick | at most 0.5 | 0.188 | 0.177 | 0.263 |
+| CM error 40 cycles after a 0 V start (mV) | at most 50 | 25.9 | 28.5 | 15.6 |
+| start-up reading over the one 50 us later | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
+| input move at the sampling switch (% of step) | at most 0.1 | 1.2e-6 | 4.8e-8 | 5.6e-5 |
+| smallest op-amp switch overdrive (mV) | at least 300 | 539 | 434 | 624 |
+| clock non-overlap (ns) | at least 2 | 3.49 | 3.41 | 3.57 |
+| delay of the delayed phases (ns) | at least 0.5 | 1.06 | 1.27 | 0.96 |
+
+The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run above and `python3 doc/plots/plot_response.py RUN_FOLDER`).
 
 Rows that are not met stand in `signoff/pending` with their reasons. The layout of the op-amp, the real-number model and the crossing sweep are not built yet, so the THD and settling rows are judged on the schematic and not on an extracted op-amp.
 
@@ -43,7 +72,7 @@ Rows that are not met stand in `signoff/pending` with their reasons. The layout 
 
 The project needs the sign-off command `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-TIMES
+The whole-filter benches are the slow ones. One run of `response` (150 clock periods) took about 8.7 minutes of wall time on one core, `tone` (126 periods) about 7 minutes, `cm` (60 periods) about 3.4 minutes, `cmratio` 3.3 minutes, `settle` 50 seconds, and `opamp_op`, `loop`, `noise`, `startup` and `clkorder` seconds each (schematic runs at tt while other runs shared the eight cores). A whole `signoff run` holds about 190 CPU-minutes, most of it the 30 mismatch samples of `cm`, and signoff spreads it over the cores.
 
 ## 4. Files
 
