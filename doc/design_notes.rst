@@ -114,3 +114,12 @@ v_n, with C_x of 3.7 pF on x1), and as the error on the sampled output. The
 plan's 100 uV for the op-amps assumed neither the fold and load noise nor the
 C_x / C_IN noise gain. Lowering it needs more input-pair gm against the
 folding devices, less noise bandwidth, or larger capacitors, and is open.
+
+10. Operating point of the settle bench
+---------------------------------------
+
+In the CI run of ``signoff run`` the settle bench's operating point converged
+only through ngspice's transient fallback. The bench holds the op-amp off for
+a full phase before the measured edge, so the figure is taken from a settled
+state, but the start itself is not defined yet. A supply ramp, as in the
+whole-filter benches, is the intended fix and is open.

@@ -90,10 +90,10 @@ The table lists every finding with its fix and the run that covers it.
      - The CM budget undercounted the CMFB offset.
      - minor
      - CMFB offset budget 10 mV 3 sigma, every unit its own instance.
-     - ``cm`` with 10 seeds at tt, in a run made before the op-amp's last
-       revision: 15.1 to 57.3 mV, 3 of 20 values over
-       50 mV. slow_cold and fast_hot samples not run yet, and the CMFB input
-       offset is not printed beside err_mv yet. Pending.
+     - ``cm`` with 10 seeds at each corner, in the CI run of ``signoff
+       run``: worst 52.1 mV at tt, 39.2 mV at slow_cold and 41.6 mV at
+       fast_hot, 2 of 60 values over 50 mV. The CMFB input offset is not
+       printed beside err_mv yet. Pending.
    * - R8
      - The start-up row could pass a half-started bias.
      - minor

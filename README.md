@@ -31,7 +31,7 @@ The capacitor section of `atalf_scnet.spice` is typed by `circuits/atalf_scnet_d
 
 ## 2. Results
 
-The table lists the figures of this first cut. Every figure is from the schematic with estimated wire loads, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` (one bench at one corner a run) on this revision. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
+The table lists the figures of this first cut. Every figure is from the schematic with estimated wire loads, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` (one bench at one corner a run) on this revision. The mismatch row is from the whole `signoff run` of CI, whose other figures are the same as these. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The table lists the figures of this first cut. Every figure is from the schemati
 | power (mW) | at most 1.0, tt | 0.762 | 0.473 | 1.207 | met |
 | output noise, 85 C, estimate (uV rms) | at most 250 | 609 | 763 | 539 | missed |
 | output CM error (mV) | at most 50 | 34.9 | 20.2 | 22.4 | met |
-| output CM error, 10 seeds (mV) | at most 50 | 57.3 (earlier op-amp revision) | not run | not run | missed at tt |
+| output CM error, 10 seeds (mV) | at most 50 | 52.1 | 39.2 | 41.6 | missed at tt |
 | settling to 0.1%, A1 / A2 (ns) | at most 40 | 26.4 / 22.3 | 31.0 / 28.1 | 73.2 / 43.2 | missed at fast_hot |
 | DM phase margin, A1 / A2 (deg) | at least 45 | 84.5 / 82.7 | 85.9 / 84.7 | 74.2 / 70.1 | met |
 | CM phase margin (deg) | at least 45 | 70.1 | 68.0 | 72.0 | met |
@@ -72,7 +72,7 @@ Rows that are not met stand in `signoff/pending` with their reasons. The layout 
 
 The project needs the sign-off command `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-The whole-filter benches are the slow ones. One run of `response` (150 clock periods) took about 8.7 minutes of wall time on one core, `tone` (126 periods) about 7 minutes, `cm` (60 periods) about 3.4 minutes, `cmratio` 3.3 minutes, `settle` 50 seconds, and `opamp_op`, `loop`, `noise`, `startup` and `clkorder` seconds each (schematic runs at tt while other runs shared the eight cores). A whole `signoff run` holds about 190 CPU-minutes, most of it the 30 mismatch samples of `cm`, and signoff spreads it over the cores.
+The whole-filter benches are the slow ones. One run of `response` (150 clock periods) took about 8.7 minutes of wall time on one core, `tone` (126 periods) about 7 minutes, `cm` (60 periods) about 3.4 minutes, `cmratio` 3.3 minutes, `settle` 50 seconds, and `opamp_op`, `loop`, `noise`, `startup` and `clkorder` seconds each (schematic runs at tt while other runs shared the eight cores). A whole `signoff run` holds about 190 CPU-minutes, most of it the 30 mismatch samples of `cm`, and signoff spreads it over the cores. The whole `.ci/run` took 1686 s (28 minutes) on eight cores, in a fresh clone with an empty HOME, and ended SIGNOFF OPEN.
 
 ## 4. Files
 
