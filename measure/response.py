@@ -104,12 +104,18 @@ def input_moved_pct(columns, instants, switch, plus, minus, step, supply):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-def measure(columns):
+def sampled_step(columns):
+    """Sampling instants, rate, and differential input and output at the ends of phase 2."""
     instants = phase_ends(columns, "v(phi2)")
     rate = 1.0 / np.median(np.diff(instants))
     time = columns["time"]
     inputs = sample(time, differential(columns, "v(vinp)", "v(vinn)"), instants)
     outputs = sample(time, differential(columns, "v(voutp)", "v(voutn)"), instants)
+    return instants, rate, inputs, outputs
+
+
+def measure(columns):
+    instants, rate, inputs, outputs = sampled_step(columns)
     impulse = impulse_from_step(inputs, outputs)
     step = inputs[-1] - inputs[0]
     dc = frequency_response(impulse, 0.0, rate)[0].real

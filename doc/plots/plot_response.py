@@ -17,8 +17,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from measure import transfer
 from measure.noise_ktc import network_capacitors
-from measure.response import COLUMNS, frequency_response, impulse_from_step
-from measure.wave import differential, phase_ends, read_wrdata, sample
+from measure.response import COLUMNS, frequency_response, impulse_from_step, sampled_step
+from measure.wave import read_wrdata
 
 RATE = 8e6
 
@@ -27,10 +27,7 @@ def main():
     folder = sys.argv[1]
     output = sys.argv[2] if len(sys.argv) > 2 else os.path.join(os.path.dirname(__file__), "response.png")
     columns = read_wrdata(os.path.join(folder, "wave.dat"), COLUMNS)
-    instants = phase_ends(columns, "v(phi2)")
-    time = columns["time"]
-    inputs = sample(time, differential(columns, "v(vinp)", "v(vinn)"), instants)
-    outputs = sample(time, differential(columns, "v(voutp)", "v(voutn)"), instants)
+    _, rate, inputs, outputs = sampled_step(columns)
     impulse = impulse_from_step(inputs, outputs)
 
     netlist = os.path.join(os.path.dirname(__file__), "..", "..", "circuits", "atalf_scnet.spice")
@@ -38,7 +35,7 @@ def main():
         caps = network_capacitors(handle.read(), "typ")
 
     frequency = np.logspace(4, np.log10(RATE / 2), 400)
-    measured = 20 * np.log10(np.abs(frequency_response(impulse, frequency, RATE)))
+    measured = 20 * np.log10(np.abs(frequency_response(impulse, frequency, rate)))
     network = 20 * np.log10(np.abs(transfer.from_input(caps, frequency, RATE)))
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
