@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/atalf.toml
 CORNER   ?= tt
 
-.PHONY: all response caps check-caps pytest test signoff bench clean
+.PHONY: all response caps check-caps pytest test signoff bench crossings clean
 
 # -----------------------------------------------------------------------------
 # Typical response
@@ -39,6 +39,34 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 test: check-caps pytest signoff
+
+# -----------------------------------------------------------------------------
+# Corner crossings (outside CI)
+# -----------------------------------------------------------------------------
+CROSSINGS         := sweeps/crossings.toml
+CROSSING_CORNERS  := ss_hot ff_cold fast_hot_low slow_cold_high sf fs slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES  := opamp_op settle loop cmratio startup clkorder vcmdiv
+
+# One bench's corners run in turn, because they share its run folder.
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.md)
+	cat $^ > build/crossings/table.md
+	@echo "crossings: build/crossings/table.md"
+
+build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice)
+	@mkdir -p build/crossings
+	@rm -f $@.part
+	@for corner in $(CROSSING_CORNERS); do \
+	    echo "## $* at $$corner" >> $@.part; \
+	    if $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; then \
+	        grep "^$* $$corner:" build/crossings/$*.$$corner.log >> $@.part; \
+	        echo >> $@.part; \
+	        cat build/signoff/crossings.sim.$*/spec/table.md >> $@.part; \
+	    else \
+	        echo "run failed, see build/crossings/$*.$$corner.log" >> $@.part; \
+	    fi; \
+	    echo >> $@.part; \
+	done
+	@mv $@.part $@
 
 clean:
 	rm -rf build
