@@ -5,6 +5,7 @@
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 CONFIG   := signoff/atalf.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
 .PHONY: all response caps check-caps pytest test signoff bench crossings clean
@@ -35,8 +36,12 @@ check-caps:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, whole, even after one has failed.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: check-caps pytest signoff
 
