@@ -3,223 +3,198 @@ ATALF op-amp loop gain in both integrator positions
 * loop.sp : differential and common-mode loop gain of A1 and A2
 * =============================================================================
 
-.include circuits/atalf_amp.spice
+* A short transient of the whole filter finds the end-of-phase X and output
+* common modes. Two copies of the core, one held in each phase, are then
+* biased to exactly those levels and their loops are taken by AC analysis.
+.include benches/filter_fixture.inc
 
-* The cell is built here from its two leaves, exactly as in atalf_amp, so the
-* common-mode loop can be opened at cmc. The differential loop is opened at the
-* op-amp inputs by series voltage injection. The network is frozen in the on
-* phase of the position, with its kit switches held on or off.
+.csparam vdd    = {vdd}
+.csparam period = {period}
+
+Vsignal signal 0 0
+
+* -----------------------------------------------------------------------------
+* Held copies
+* -----------------------------------------------------------------------------
+* Each copy has its own bias and supply, the network with its switches at DC,
+* both op-amps and the filter's wire loads and output route. The differential
+* loop is opened at the inputs of the on op-amp by series voltage injection,
+* and its X nodes get their level through 1 GOhm. A servo of gain 10 drives
+* the CMFB input node through 1 GOhm, which sets the output CM at DC and
+* couples less than 1e-3 of the loop signal above 10 MHz.
 *
-* Operating point: nothing in the on-phase network sets DC, so the op-amp
-* inputs go to ground through 1 GOhm and the CMFB input node (reached by its
-* flattened name) is driven through 1 GOhm by a servo of gain 10 that holds the
-* output CM at VDD/2. Above 10 MHz the servo and the resistors couple less than
-* 1e-3 of the loop signal, so the figures near crossover are those of the
-* open network.
+* The common-mode loop is found from the output CM impedance, once closed
+* and once with cmc held by 1 F: closed = open/(1 + T) (Blackman). Its
+* injection is common mode and the differential one is not, so both run in
+* the same AC analysis.
+Vddac  vddac 0 {vdd}
+Vinac  vinac 0 {vdd/2}
 
-* -----------------------------------------------------------------------------
-* Positions
-* -----------------------------------------------------------------------------
-* A1: lossy integrator in phase 1, load C_12 with its right plate grounded
-.subckt position1 ap an bp bn outp outn cmca cmcb on onb vbp vbn vbc vdd
-Xop    ap an outp outn cmca on onb vbp vbn vbc vdd 0 atalf_opamp
-Xcm    outp outn cmcb on onb vbp vdd 0 atalf_cmfb
-XF1P   outp  bn    cap_cmim w=36.15u l=36.15u
-XF1N   outn  bp    cap_cmim w=36.15u l=36.15u
-XDP    outp  dp    cap_cmim w=31.2u  l=31.2u
-XDN    outn  dn    cap_cmim w=31.2u  l=31.2u
-XDDP   vdd   dp    cap_cmim w=22.06u l=22.06u
-XDDN   vdd   dn    cap_cmim w=22.06u l=22.06u
-XSDXP  dp    vdd   bn   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDXN  dn    vdd   bp   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDGP  dp    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDGN  dn    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XINP   vdd   ip    cap_cmim w=25.82u l=25.82u
-XINN   vdd   in    cap_cmim w=25.82u l=25.82u
-XIDP   0     ip    cap_cmim w=18.26u l=18.26u
-XIDN   0     in    cap_cmim w=18.26u l=18.26u
-XSIXP  ip    vdd   bn   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIXN  in    vdd   bp   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIGP  ip    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIGN  in    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XFBP   vdd   fp    cap_cmim w=25.82u l=25.82u
-XFBN   vdd   fn    cap_cmim w=25.82u l=25.82u
-XFDP   0     fp    cap_cmim w=18.26u l=18.26u
-XFDN   0     fn    cap_cmim w=18.26u l=18.26u
-XSFXP  fp    vdd   bp   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFXN  fn    vdd   bn   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFGP  fp    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFGN  fn    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-X12P   outp  cp    cap_cmim w=25.82u l=25.82u
-X12N   outn  cn    cap_cmim w=25.82u l=25.82u
-X1DP   vdd   cp    cap_cmim w=18.26u l=18.26u
-X1DN   vdd   cn    cap_cmim w=18.26u l=18.26u
-XS1GP  cp    vdd   0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1GN  cn    vdd   0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1XP  cp    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1XN  cn    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XWXP   bp    0  cparasitic c=20f
-XWXN   bn    0  cparasitic c=20f
-XWOP   outp  0  cparasitic c=60f
-XWON   outn  0  cparasitic c=60f
-.ends position1
+* phase 1 held: A1 on, input at VDD, A2 off
+Xbias1 vddac vbp1 vbn1 vbc1 vddac 0 atalf_bias
+Xnet1  vddac vddac h1x1p h1x1n h1o1p h1o1n h1x2p h1x2n h1o2p h1o2n
++      vddac 0 vddac 0 0 vddac 0 vddac vddac 0 atalf_scnet
+Xa11   h1ap h1an h1o1p h1o1n vddac 0 vbp1 vbn1 vbc1 vddac 0 atalf_amp
+Xa12   h1x2p h1x2n h1o2p h1o2n 0 vddac vbp1 vbn1 vbc1 vddac 0 atalf_amp
+Vinj1p h1ap  h1x1p dc 0 ac 0.5
+Vinj1n h1an  h1x1n dc 0 ac 0.5 180
+Rx1p   h1ap  xref1 1e9
+Rx1n   h1an  xref1 1e9
+Vxref1 xref1 0     dc 0
+Rx2p   h1x2p 0     1e9
+Rx2n   h1x2n 0     1e9
+Eserv1 serv1 0     vol='10*((v(h1o1p) + v(h1o1n))/2 - v(oref1))'
+Rserv1 serv1 xa11.xcmfb.sum 1e9
+Voref1 oref1 0     dc {vdd/2}
+Icm1p  0     h1o1p dc 0 ac 0.5
+Icm1n  0     h1o1n dc 0 ac 0.5
+Chold1 xa11.cmc 0  1e-18
+XW1O1P h1o1p 0 cparasitic c=40f
+XW1O1N h1o1n 0 cparasitic c=40f
+XW1O2P h1o2p 0 cparasitic c=40f
+XW1O2N h1o2n 0 cparasitic c=40f
+XW1X1P h1x1p 0 cparasitic c=5f
+XW1X1N h1x1n 0 cparasitic c=5f
+XW1X2P h1x2p 0 cparasitic c=5f
+XW1X2N h1x2n 0 cparasitic c=5f
+XR1P   h1o2p h1vp Rparasitic r=5
+XR1N   h1o2n h1vn Rparasitic r=5
+XW1VP  h1vp  0 cparasitic c=20f
+XW1VN  h1vn  0 cparasitic c=20f
+XL1P   h1vp  0 cap_cmim w=25.8u l=25.8u
+XL1N   h1vn  0 cap_cmim w=25.8u l=25.8u
 
-* A2: plain integrator in phase 2, loads C_FB and the next stage's C_IN
-.subckt position2 ap an bp bn outp outn cmca cmcb on onb vbp vbn vbc vdd
-Xop    ap an outp outn cmca on onb vbp vbn vbc vdd 0 atalf_opamp
-Xcm    outp outn cmcb on onb vbp vdd 0 atalf_cmfb
-XF2P   outp  bn    cap_cmim w=40.82u l=40.82u
-XF2N   outn  bp    cap_cmim w=40.82u l=40.82u
-XQP    vdd   qp    cap_cmim w=25.82u l=25.82u
-XQN    vdd   qn    cap_cmim w=25.82u l=25.82u
-XQDP   0     qp    cap_cmim w=18.26u l=18.26u
-XQDN   0     qn    cap_cmim w=18.26u l=18.26u
-XSQXP  qp    vdd   bn   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSQXN  qn    vdd   bp   0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSQGP  qp    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSQGN  qn    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBP    outp  bp2   cap_cmim w=25.82u l=25.82u
-XBN    outn  bn2   cap_cmim w=25.82u l=25.82u
-XBDP   vdd   bp2   cap_cmim w=18.26u l=18.26u
-XBDN   vdd   bn2   cap_cmim w=18.26u l=18.26u
-XSBGP  bp2   vdd   0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSBGN  bn2   vdd   0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSBXP  bp2   0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSBXN  bn2   0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNP    outp  np    cap_cmim w=25.82u l=25.82u
-XNN    outn  nn    cap_cmim w=25.82u l=25.82u
-XNDP   vdd   np    cap_cmim w=18.26u l=18.26u
-XNDN   vdd   nn    cap_cmim w=18.26u l=18.26u
-XSNGP  np    vdd   0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNGN  nn    vdd   0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNXP  np    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNXN  nn    0     0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XWXP   bp    0  cparasitic c=20f
-XWXN   bn    0  cparasitic c=20f
-XWOP   outp  0  cparasitic c=60f
-XWON   outn  0  cparasitic c=60f
-.ends position2
+* phase 2 held: A2 on, input valid, A1 off
+Xbias2 vddac vbp2 vbn2 vbc2 vddac 0 atalf_bias
+Xnet2  vinac vinac h2x1p h2x1n h2o1p h2o1n h2x2p h2x2n h2o2p h2o2n
++      0 vddac 0 vddac vddac 0 vddac 0 vddac 0 atalf_scnet
+Xa21   h2x1p h2x1n h2o1p h2o1n 0 vddac vbp2 vbn2 vbc2 vddac 0 atalf_amp
+Xa22   h2ap h2an h2o2p h2o2n vddac 0 vbp2 vbn2 vbc2 vddac 0 atalf_amp
+Vinj2p h2ap  h2x2p dc 0 ac 0.5
+Vinj2n h2an  h2x2n dc 0 ac 0.5 180
+Rx3p   h2ap  xref2 1e9
+Rx3n   h2an  xref2 1e9
+Vxref2 xref2 0     dc 0
+Rx4p   h2x1p 0     1e9
+Rx4n   h2x1n 0     1e9
+Eserv2 serv2 0     vol='10*((v(h2o2p) + v(h2o2n))/2 - v(oref2))'
+Rserv2 serv2 xa22.xcmfb.sum 1e9
+Voref2 oref2 0     dc {vdd/2}
+Icm2p  0     h2o2p dc 0 ac 0.5
+Icm2n  0     h2o2n dc 0 ac 0.5
+Chold2 xa22.cmc 0  1e-18
+XW2O1P h2o1p 0 cparasitic c=40f
+XW2O1N h2o1n 0 cparasitic c=40f
+XW2O2P h2o2p 0 cparasitic c=40f
+XW2O2N h2o2n 0 cparasitic c=40f
+XW2X1P h2x1p 0 cparasitic c=5f
+XW2X1N h2x1n 0 cparasitic c=5f
+XW2X2P h2x2p 0 cparasitic c=5f
+XW2X2N h2x2n 0 cparasitic c=5f
+XR2P   h2o2p h2vp Rparasitic r=5
+XR2N   h2o2n h2vn Rparasitic r=5
+XW2VP  h2vp  0 cparasitic c=20f
+XW2VN  h2vn  0 cparasitic c=20f
+XL2P   h2vp  0 cap_cmim w=25.8u l=25.8u
+XL2N   h2vn  0 cap_cmim w=25.8u l=25.8u
 
-* -----------------------------------------------------------------------------
-* Supply, bias and enables
-* -----------------------------------------------------------------------------
-Vdd    vdd  0  {vdd}
-
-* the IP's own bias, so that the currents follow the corner
-Xbias  vdd  vbp  vbn  vbc  vdd  0  atalf_bias
-.nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45
-
-Von    onsrc  0  {vdd}
-Ron    onsrc  on  100
-Vonb   onbsrc 0  0
-Ronb   onbsrc onb 100
-
-* -----------------------------------------------------------------------------
-* Differential loops, opened at the op-amp inputs
-* -----------------------------------------------------------------------------
-Xd1    d1ap d1an d1bp d1bn d1op d1on d1c d1c on onb vbp vbn vbc vdd position1
-Vd1p   d1ap  d1bp  dc 0 ac 0.5
-Vd1n   d1an  d1bn  dc 0 ac 0.5 180
-Rd1p   d1ap  0     1e9
-Rd1n   d1an  0     1e9
-Ed1    d1s   0     vol='10*((v(d1op) + v(d1on))/2 - {vdd}/2)'
-Rd1s   d1s   xd1.xcm.sum  1e9
-
-Xd2    d2ap d2an d2bp d2bn d2op d2on d2c d2c on onb vbp vbn vbc vdd position2
-Vd2p   d2ap  d2bp  dc 0 ac 0.5
-Vd2n   d2an  d2bn  dc 0 ac 0.5 180
-Rd2p   d2ap  0     1e9
-Rd2n   d2an  0     1e9
-Ed2    d2s   0     vol='10*((v(d2op) + v(d2on))/2 - {vdd}/2)'
-Rd2s   d2s   xd2.xcm.sum  1e9
-
-* -----------------------------------------------------------------------------
-* Common-mode loops, opened at cmc
-* -----------------------------------------------------------------------------
-Xc1    c1x1 c1x2 c1x1 c1x2 c1op c1on c1ca c1cb on onb vbp vbn vbc vdd position1
-Vc1    c1ca  c1cb  dc 0 ac 1
-Rc1p   c1x1  0     1e9
-Rc1n   c1x2  0     1e9
-Ec1    c1s   0     vol='10*((v(c1op) + v(c1on))/2 - {vdd}/2)'
-Rc1s   c1s   xc1.xcm.sum  1e9
-
-Xc2    c2x1 c2x2 c2x1 c2x2 c2op c2on c2ca c2cb on onb vbp vbn vbc vdd position2
-Vc2    c2ca  c2cb  dc 0 ac 1
-Rc2p   c2x1  0     1e9
-Rc2n   c2x2  0     1e9
-Ec2    c2s   0     vol='10*((v(c2op) + v(c2on))/2 - {vdd}/2)'
-Rc2s   c2s   xc2.xcm.sum  1e9
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.o1p) v(xdut.o1n) v(xdut.x2p) v(xdut.x2n) v(xdut.o2p) v(xdut.o2n)
++ v(h1ap) v(h1an) v(h1x1p) v(h1x1n) v(h1o1p) v(h1o1n)
++ v(h2ap) v(h2an) v(h2x2p) v(h2x2n) v(h2o2p) v(h2o2n)
 
 * -----------------------------------------------------------------------------
 * Measurements
 * -----------------------------------------------------------------------------
-* Crossover is the first frequency where the loop gain falls below 1, found
-* on a fine log grid and interpolated in dB. Phase margin is 180 degrees plus
-* the phase there, wrapped into -180 to 180 degrees.
+* The switched levels are read 1 ns before phi1 (A1) and phi2 (A2) fall in the
+* last cycle. Crossover is the first frequency where the loop gain falls below
+* 1, found on a fine log grid and interpolated in dB. Phase margin is 180
+* degrees plus the phase there, wrapped into -180 to 180 degrees.
 .control
-op
+tran 2n 2.53u 0 10n
+let t1 = 19*period + 59e-9
+let t2 = 19*period + 121e-9
+let x1 = (v(xdut.x1p) + v(xdut.x1n))/2
+let o1 = (v(xdut.o1p) + v(xdut.o1n))/2
+let x2 = (v(xdut.x2p) + v(xdut.x2n))/2
+let o2 = (v(xdut.o2p) + v(xdut.o2n))/2
+meas tran x1_cm find x1 at=$&t1
+meas tran o1_cm find o1 at=$&t1
+meas tran x2_cm find x2 at=$&t2
+meas tran o2_cm find o2 at=$&t2
+set x1level = $&x1_cm
+set o1level = $&o1_cm
+set x2level = $&x2_cm
+set o2level = $&o2_cm
+alter @vxref1[dc] = $x1level
+alter @voref1[dc] = $o1level
+alter @vxref2[dc] = $x2level
+alter @voref2[dc] = $o2level
+
+* closed loops, then cmc held
 ac dec 100 1k 3g
+set closed = $curplot
+let zc1 = (v(h1o1p) + v(h1o1n))/2
+let zc2 = (v(h2o2p) + v(h2o2n))/2
+let tdm1 = -(v(h1x1p) - v(h1x1n))/(v(h1ap) - v(h1an))
+let tdm2 = -(v(h2x2p) - v(h2x2n))/(v(h2ap) - v(h2an))
+let adm1 = (v(h1o1p) - v(h1o1n))/(v(h1ap) - v(h1an))
+let adm2 = (v(h2o2p) - v(h2o2n))/(v(h2ap) - v(h2an))
+alter chold1 = 1
+alter chold2 = 1
+ac dec 100 1k 3g
+let zo1 = (v(h1o1p) + v(h1o1n))/2
+let zo2 = (v(h2o2p) + v(h2o2n))/2
+let tcm1 = zo1/$closed.zc1 - 1
+let tcm2 = zo2/$closed.zc2 - 1
+let tdm1 = $closed.tdm1
+let tdm2 = $closed.tdm2
+let adm1 = $closed.adm1
+let adm2 = $closed.adm2
 let index = vector(length(frequency))
 
-* A1 differential
-let t = -(v(d1bp) - v(d1bn))/(v(d1ap) - v(d1an))
-let a = (v(d1op) - v(d1on))/(v(d1ap) - v(d1an))
-let mag   = db(t)
-let phase = 180/pi*cph(t)
-let below = vecmin((mag ge 0)*1e9 + index)
-let i0    = below - 1
-let w     = mag[$&i0]/(mag[$&i0] - mag[$&below])
-let ugf   = real(frequency[$&i0])*(real(frequency[$&below])/real(frequency[$&i0]))^w
-let pm    = 180 + phase[$&i0] + w*(phase[$&below] - phase[$&i0])
-let pm    = pm - 360*floor((pm + 180)/360)
-let dm_pm_deg  = pm
-let dm_ugf_mhz = ugf/1e6
-let dc_gain_db = db(a[0])
-print dm_pm_deg dm_ugf_mhz dc_gain_db
-
-* A1 common mode
-let t = -v(c1cb)/v(c1ca)
-let mag   = db(t)
-let phase = 180/pi*cph(t)
-let below = vecmin((mag ge 0)*1e9 + index)
-let i0    = below - 1
-let w     = mag[$&i0]/(mag[$&i0] - mag[$&below])
-let ugf   = real(frequency[$&i0])*(real(frequency[$&below])/real(frequency[$&i0]))^w
-let pm    = 180 + phase[$&i0] + w*(phase[$&below] - phase[$&i0])
-let pm    = pm - 360*floor((pm + 180)/360)
-let cm_pm_deg  = pm
-let cm_ugf_mhz = ugf/1e6
-print cm_pm_deg cm_ugf_mhz
-
-* A2 differential
-let t = -(v(d2bp) - v(d2bn))/(v(d2ap) - v(d2an))
-let a = (v(d2op) - v(d2on))/(v(d2ap) - v(d2an))
-let mag   = db(t)
-let phase = 180/pi*cph(t)
-let below = vecmin((mag ge 0)*1e9 + index)
-let i0    = below - 1
-let w     = mag[$&i0]/(mag[$&i0] - mag[$&below])
-let ugf   = real(frequency[$&i0])*(real(frequency[$&below])/real(frequency[$&i0]))^w
-let pm    = 180 + phase[$&i0] + w*(phase[$&below] - phase[$&i0])
-let pm    = pm - 360*floor((pm + 180)/360)
-let dm_pm_deg  = pm
-let dm_ugf_mhz = ugf/1e6
-let dc_gain_db = db(a[0])
-print dm_pm_deg dm_ugf_mhz dc_gain_db
-
-* A2 common mode
-let t = -v(c2cb)/v(c2ca)
-let mag   = db(t)
-let phase = 180/pi*cph(t)
-let below = vecmin((mag ge 0)*1e9 + index)
-let i0    = below - 1
-let w     = mag[$&i0]/(mag[$&i0] - mag[$&below])
-let ugf   = real(frequency[$&i0])*(real(frequency[$&below])/real(frequency[$&i0]))^w
-let pm    = 180 + phase[$&i0] + w*(phase[$&below] - phase[$&i0])
-let pm    = pm - 360*floor((pm + 180)/360)
-let cm_pm_deg  = pm
-let cm_ugf_mhz = ugf/1e6
-print cm_pm_deg cm_ugf_mhz
+let position = 1
+while position le 2
+  if position eq 1
+    let tdm = tdm1
+    let tcm = tcm1
+    let adm = adm1
+    let x_cm_mv = 1e3*$x1level
+    let o_cm_mv = 1e3*($o1level - vdd/2)
+  else
+    let tdm = tdm2
+    let tcm = tcm2
+    let adm = adm2
+    let x_cm_mv = 1e3*$x2level
+    let o_cm_mv = 1e3*($o2level - vdd/2)
+  end
+  let kind = 0
+  while kind le 1
+    if kind eq 0
+      let t = tdm
+    else
+      let t = tcm
+    end
+    let mag   = db(t)
+    let phase = 180/pi*cph(t)
+    let below = vecmin((mag ge 0)*1e9 + index)
+    let i0    = below - 1
+    let w     = mag[i0]/(mag[i0] - mag[below])
+    let ugf   = real(frequency[i0])*(real(frequency[below])/real(frequency[i0]))^w
+    let pm    = 180 + phase[i0] + w*(phase[below] - phase[i0])
+    let pm    = pm - 360*floor((pm + 180)/360)
+    if kind eq 0
+      let dm_pm_deg  = pm
+      let dm_ugf_mhz = ugf/1e6
+    else
+      let cm_pm_deg  = pm
+      let cm_ugf_mhz = ugf/1e6
+    end
+    let kind = kind + 1
+  end
+  let dc_gain_db = db(adm[0])
+  print dm_pm_deg dm_ugf_mhz cm_pm_deg cm_ugf_mhz dc_gain_db x_cm_mv o_cm_mv
+  let position = position + 1
+end
 .endc
 
 .end

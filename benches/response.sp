@@ -3,58 +3,22 @@ ATALF response: sampled step response of the whole filter
 * response.sp : whole-filter step response for the corner
 * =============================================================================
 
-.include circuits/atalf_filter.spice
+.include benches/filter_fixture.inc
 
-.param period = 125n
-.param ramp   = 1u
-.param tstep  = {20 * period + 30n}
+.param tstep  = {16 * period + 30n}
 .param step   = 0.1
 
-* -----------------------------------------------------------------------------
-* Supply, enable, clocks
-* -----------------------------------------------------------------------------
-* The filter powers up from a supply ramp, which avoids an operating point
-* of the whole circuit at full supply (it fails to converge at slow_cold).
-* The receiver's clock driver shares the ramping supply.
-Vdd    vdd   0     PWL(0 0 {ramp} {vdd})
-Vck1   ck1   0     PULSE(0 1 1n 1n 1n 57.5n {period})
-Vck2   ck2   0     PULSE(0 1 63.5n 1n 1n 57.5n {period})
-Bphi1  phi1s 0     V = v(vdd) * v(ck1)
-Bphi2  phi2s 0     V = v(vdd) * v(ck2)
-Rphi1  phi1s phi1  100
-Rphi2  phi2s phi2  100
-
-* -----------------------------------------------------------------------------
-* Return-to-zero input
-* -----------------------------------------------------------------------------
-* The upstream stage is valid in phase 2 and returns to VDD 2 ns after phi2
-* has fallen, so the step is applied in phase 1 while the input sits at VDD.
-Vrtz   rtz   0     PULSE(0 1 65.5n 2n 2n 57.5n {period})
-Binp   vinps 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm) - 0.5 * {step} * u(time - {tstep}))
-Binn   vinns 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm) + 0.5 * {step} * u(time - {tstep}))
-Rinp   vinps vinp  500
-Rinn   vinns vinn  500
-
-* -----------------------------------------------------------------------------
-* Filter and its neighbours
-* -----------------------------------------------------------------------------
-Xdut   vinp vinn voutp voutn vcm phi1 phi2 vdd vdd 0 atalf_filter
-
-* next stage input capacitors and the neighbours on vcm
-XCloadp voutp 0 cap_cmim w=25.8u l=25.8u
-XCloadn voutn 0 cap_cmim w=25.8u l=25.8u
-XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
+* The step lands in phase 1, while the input sits at VDD. The impulse response
+* has fallen below 1e-4 about 40 samples later, and the record keeps 48.
+Bsignal signal 0 V = {step} * u(time - {tstep})
 
 .save v(phi1) v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(xdut.p2)
-
-* the C_DC plate latch has no preferred state before the first p1d edge
-.nodeset v(xdut.xnet.hold)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2n 18.78u
+tran 2n 8.28u
 wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.p2)
 .endc
 

@@ -1,214 +1,153 @@
 ATALF op-amp turn-on and settling in both integrator positions
 * =============================================================================
-* settle.sp : turn-on and 0.1% settling of A1 and A2
+* settle.sp : turn-on and 0.1% settling of A1 and A2 in the filter
 * =============================================================================
 
-.include circuits/atalf_amp.spice
+* The whole filter is the fixture, so that both op-amps see the network, wire
+* loads, clock buffers and bias of the IP itself.
+.include circuits/atalf_filter.spice
 
 * -----------------------------------------------------------------------------
 * Timing
 * -----------------------------------------------------------------------------
-* Six ordinary cycles, then phase 1 and phase 2 stretched to 250 ns each.
-.param ncyc    = 6
-.param tlong1  = {1n + ncyc*125n}
+* A supply ramp and ordinary cycles, then phase 1 and phase 2 stretched to
+* 250 ns each. An input step x held from three samples before the stretched
+* phases gives 0.4385 x on A1 and 0.4548 x on A2 with the built capacitors
+* (measure.transfer), so 0.56 V puts about 0.25 V on both outputs.
+.param period  = 125n
+.param ramp    = 0.25u
+.param ncyc    = 24
+.param tlong1  = {ncyc*period + 1n}
 .param tlong2  = {tlong1 + 253n}
 .param tend    = {tlong2 + 252n}
-.param dstep1  = 0.4275
-.param dstep2  = 0.625
-.csparam vdd   = {vdd}
+.param tstep   = {(ncyc - 3)*period + 30n}
+.param xstep   = 0.56
+.csparam vdd    = {vdd}
+.csparam period = {period}
 .csparam tlong1 = {tlong1}
 .csparam tlong2 = {tlong2}
 .csparam tend   = {tend}
 
 * -----------------------------------------------------------------------------
-* Stimulus cells
+* Supply and clocks
 * -----------------------------------------------------------------------------
-* One phase signal: ordinary pulses, then the stretched one, 100 ohm source.
-.subckt phase out vss params: lead=0 long=0 base=0 swing=1
-Vbase  n1  vss  {base}
-Vnorm  n2  n1   PULSE(0 {swing} {lead} 1n 1n 57.5n 125n {ncyc})
-Vlong  n3  n2   PULSE(0 {swing} {long} 1n 1n 248n 10u 1)
-Rsrc   out n3   100
-.ends phase
-
-* RTZ signal from an upstream stage: vdd outside its valid window, 500 ohm.
-* The last ordinary window, or the stretched one, carries the step.
-.subckt rtz out vss params: lead=0 width=57.5n step=0 slead=0 swidth=57.5n
-Vbase  n1  vss  {vdd}
-Vnorm  n2  n1   PULSE(0 {-vdd/2} {lead} 2n 2n {width} 125n {ncyc})
-Vstep  n3  n2   PULSE(0 {slead<0 ? step-vdd/2 : step} {abs(slead)} 2n 2n {swidth} 10u 1)
-Rsrc   out n3   500
-.ends rtz
+Vdd    vdd   0     PWL(0 0 {ramp} {vdd})
+Vck1   ck1o  0     PULSE(0 1 1n 1n 1n 57.5n {period} {ncyc})
+Vck1l  ck1   ck1o  PULSE(0 1 {tlong1} 1n 1n 248n 10u 1)
+Vck2   ck2o  0     PULSE(0 1 63.5n 1n 1n 57.5n {period} {ncyc})
+Vck2l  ck2   ck2o  PULSE(0 1 {tlong2} 1n 1n 248n 10u 1)
+Bphi1  phi1s 0     V = v(vdd) * v(ck1)
+Bphi2  phi2s 0     V = v(vdd) * v(ck2)
+Rphi1  phi1s phi1  100
+Rphi2  phi2s phi2  100
 
 * -----------------------------------------------------------------------------
-* Supply, bias and clocks
+* Return-to-zero input
 * -----------------------------------------------------------------------------
-Vdd    vdd  0  {vdd}
-
-* the IP's own bias, so that the currents follow the corner
-Xbias  vdd  vbp  vbn  vbc  vdd  0  atalf_bias
-.nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45
-
-* raw phases, delayed phases, C_DC plate drives
-Xp1    p1    0  phase lead=1.5n  long={tlong1+0.5n}
-Xp2    p2    0  phase lead=64n   long={tlong2+0.5n}
-Xp1d   p1d   0  phase lead=2.5n  long={tlong1+1.5n}
-Xp1db  p1db  0  phase lead=2.5n  long={tlong1+1.5n} base={vdd} swing={-vdd}
-Xp2d   p2d   0  phase lead=65n   long={tlong2+1.5n}
-Xp2db  p2db  0  phase lead=65n   long={tlong2+1.5n} base={vdd} swing={-vdd}
-Xdc1   dc1   0  phase lead=3n    long={tlong1+2n}
-Xdc1b  dc1b  0  phase lead=3n    long={tlong1+2n}   base={vdd} swing={-vdd}
-Xdc2b  dc2b  0  phase lead=65.5n long={tlong2+2n}   base={vdd} swing={-vdd}
+Vrtz   rtzo  0     PULSE(0 1 65.5n 2n 2n 57.5n {period} {ncyc})
+Vrtzl  rtz   rtzo  PULSE(0 1 {tlong2 + 2n} 2n 2n 248n 10u 1)
+Bsignal signal 0   V = {xstep} * u(time - {tstep})
+Binp   vinps 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm) - 0.5 * v(signal))
+Binn   vinns 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm) + 0.5 * v(signal))
+Rinp   vinps vinp  500
+Rinn   vinns vinn  500
 
 * -----------------------------------------------------------------------------
-* A1 position: lossy integrator, on in phase 1
+* Filter and its neighbours
 * -----------------------------------------------------------------------------
-Xa1    x1p x1n o1p o1n p1d p1db vbp vbn vbc vdd 0 atalf_amp
+Xdut   vinp vinn voutp voutn vcm phi1 phi2 vdd vdd 0 atalf_filter
 
-* input and A2 output stand-ins, the step in the last ordinary phase 2
-Xvinp  vinp  0  rtz lead=65.5n step={dstep1/2}  slead={65.5n+125n*(ncyc-1)}
-Xvinn  vinn  0  rtz lead=65.5n step={-dstep1/2} slead={65.5n+125n*(ncyc-1)}
-Xo2p   o2sp  0  rtz lead=65.5n step={-dstep1/2} slead={65.5n+125n*(ncyc-1)}
-Xo2n   o2sn  0  rtz lead=65.5n step={dstep1/2}  slead={65.5n+125n*(ncyc-1)}
+XCloadp voutp 0 cap_cmim w=25.8u l=25.8u
+XCloadn voutn 0 cap_cmim w=25.8u l=25.8u
+XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 
-XF1P   o1p   x1n   cap_cmim w=36.15u l=36.15u
-XF1N   o1n   x1p   cap_cmim w=36.15u l=36.15u
-XDP    o1p   dp    cap_cmim w=31.2u  l=31.2u
-XDN    o1n   dn    cap_cmim w=31.2u  l=31.2u
-XDDP   dc1   dp    cap_cmim w=22.06u l=22.06u
-XDDN   dc1   dn    cap_cmim w=22.06u l=22.06u
-XSDXP  dp    p1    x1n  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDXN  dn    p1    x1p  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDGP  dp    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDGN  dn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.nodeset v(xdut.xnet.hold)=0
 
-XINP   vinp  ip    cap_cmim w=25.82u l=25.82u
-XINN   vinn  in    cap_cmim w=25.82u l=25.82u
-XIDP   dc1b  ip    cap_cmim w=18.26u l=18.26u
-XIDN   dc1b  in    cap_cmim w=18.26u l=18.26u
-XSIXP  ip    p1    x1n  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIXN  in    p1    x1p  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIGP  ip    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIGN  in    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* C_FB crosses over for negative feedback
-XFBP   o2sp  fp    cap_cmim w=25.82u l=25.82u
-XFBN   o2sn  fn    cap_cmim w=25.82u l=25.82u
-XFDP   dc1b  fp    cap_cmim w=18.26u l=18.26u
-XFDN   dc1b  fn    cap_cmim w=18.26u l=18.26u
-XSFXP  fp    p1    x1p  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFXN  fn    p1    x1n  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFGP  fp    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFGN  fn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* C_12 load, A2's virtual ground taken as ground
-X12P   o1p   cp    cap_cmim w=25.82u l=25.82u
-X12N   o1n   cn    cap_cmim w=25.82u l=25.82u
-X1DP   dc2b  cp    cap_cmim w=18.26u l=18.26u
-X1DN   dc2b  cn    cap_cmim w=18.26u l=18.26u
-XS1GP  cp    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1GN  cn    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1XP  cp    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1XN  cn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-XW1P   x1p   0  cparasitic c=20f
-XW1N   x1n   0  cparasitic c=20f
-XW2P   o1p   0  cparasitic c=60f
-XW2N   o1n   0  cparasitic c=60f
-
-* -----------------------------------------------------------------------------
-* A2 position: plain integrator, on in phase 2
-* -----------------------------------------------------------------------------
-Xa2    x2p x2n o2p o2n p2d p2db vbp vbn vbc vdd 0 atalf_amp
-
-* A1 output stand-in, valid in phase 1, the step in the stretched phase 1
-Xo1p   o1sp  0  rtz lead=3n width=57n step={dstep2/2}  slead={-(tlong1+2n)} swidth=247.5n
-Xo1n   o1sn  0  rtz lead=3n width=57n step={-dstep2/2} slead={-(tlong1+2n)} swidth=247.5n
-
-XF2P   o2p   x2n   cap_cmim w=40.82u l=40.82u
-XF2N   o2n   x2p   cap_cmim w=40.82u l=40.82u
-
-XQ2P   o1sp  qp    cap_cmim w=25.82u l=25.82u
-XQ2N   o1sn  qn    cap_cmim w=25.82u l=25.82u
-XQDP   dc2b  qp    cap_cmim w=18.26u l=18.26u
-XQDN   dc2b  qn    cap_cmim w=18.26u l=18.26u
-XSQGP  qp    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSQGN  qn    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSQXP  qp    p2    x2n  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSQXN  qn    p2    x2p  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* loads: C_FB into A1's virtual ground and the next stage's C_IN
-XBP    o2p   bp    cap_cmim w=25.82u l=25.82u
-XBN    o2n   bn    cap_cmim w=25.82u l=25.82u
-XBDP   dc1b  bp    cap_cmim w=18.26u l=18.26u
-XBDN   dc1b  bn    cap_cmim w=18.26u l=18.26u
-XSBGP  bp    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSBGN  bn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSBXP  bp    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSBXN  bn    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNP    o2p   np    cap_cmim w=25.82u l=25.82u
-XNN    o2n   nn    cap_cmim w=25.82u l=25.82u
-XNDP   dc1b  np    cap_cmim w=18.26u l=18.26u
-XNDN   dc1b  nn    cap_cmim w=18.26u l=18.26u
-XSNGP  np    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNGN  nn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNXP  np    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNXN  nn    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-XW3P   x2p   0  cparasitic c=20f
-XW3N   x2n   0  cparasitic c=20f
-XW4P   o2p   0  cparasitic c=60f
-XW4N   o2n   0  cparasitic c=60f
-
-.save v(o1p) v(o1n) v(x1p) v(x1n) v(o2p) v(o2n) v(x2p) v(x2n) v(p1d) v(p2d)
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d)
++ v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d)
++ v(xdut.xa1.xopamp.millerp) v(xdut.xa1.xopamp.millern)
++ v(xdut.xa2.xopamp.millerp) v(xdut.xa2.xopamp.millern)
++ @n.xdut.xa1.xopamp.xmtail.nsg13_lv_pmos[ids] @n.xdut.xa2.xopamp.xmtail.nsg13_lv_pmos[ids]
 
 * -----------------------------------------------------------------------------
 * Measurements
 * -----------------------------------------------------------------------------
+* Settling is the last sample outside 0.1% of the final value, turn-on the
+* last one with the output CM more than 50 mV from VDD/2, both from the phi
+* edge. The X common mode is read where the delayed phase crosses VDD/2. The
+* tail current is averaged over the first 10 ns against its end-of-phase
+* value, and C_c's voltage change is taken from the end of the position's
+* previous on phase to the edge.
 .control
-tran 50p $&tend
-linearize v(o1p) v(o1n) v(x1p) v(x1n) v(p1d) v(o2p) v(o2n) v(x2p) v(x2n) v(p2d)
+tran 50p $&tend 0 1n
+linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp.millerp) v(xdut.xa1.xopamp.millern) v(xdut.xa2.xopamp.millerp) v(xdut.xa2.xopamp.millern) @n.xdut.xa1.xopamp.xmtail.nsg13_lv_pmos[ids] @n.xdut.xa2.xopamp.xmtail.nsg13_lv_pmos[ids]
 let dt    = time[1] - time[0]
 let index = vector(length(time))
 let half  = vdd/2
 
-* Settling is the last sample outside 0.1% of the final value, turn-on the
-* last one with the output CM more than 50 mV from VDD/2. Both count from the
-* phi edge, and the turn-on X common mode is read where on crosses VDD/2.
-
 * A1
-let start   = floor(tlong1/dt)
-let stop    = floor((tlong1 + 247e-9)/dt)
-let window  = (index ge start)*(index le stop)
+let edge_t  = tlong1
+let prev_t  = tlong1 - period + 59e-9
+let plus    = v(xdut.o1p)
+let minus   = v(xdut.o1n)
+let xplus   = v(xdut.x1p)
+let xminus  = v(xdut.x1n)
+let phase   = v(xdut.p1d)
+let ccp     = v(xdut.o1p) - v(xdut.xa1.xopamp.millerp)
+let ccn     = v(xdut.o1n) - v(xdut.xa1.xopamp.millern)
+let tail    = abs(@n.xdut.xa1.xopamp.xmtail.nsg13_lv_pmos[ids])
+let start   = floor(edge_t/dt)
+let stop    = floor((edge_t + 247e-9)/dt)
 let early   = (index ge start)*(index le start + floor(10e-9/dt))
-let diff    = v(o1p) - v(o1n)
+let window  = (index ge start)*(index le stop)
+let prev    = floor(prev_t/dt)
+let diff    = plus - minus
 let final   = diff[$&stop]
 let outside = abs(diff - final) gt 1e-3*abs(final)
 let last    = vecmax(outside*window*index) + 1
-let time_ns = 1e9*(time[$&last] - tlong1)
-let outside = abs((v(o1p) + v(o1n))/2 - half) gt 0.05
+let time_ns = 1e9*(time[$&last] - edge_t)
+let outside = abs((plus + minus)/2 - half) gt 0.05
 let last    = vecmax(outside*window*index) + 1
-let turnon_ns = 1e9*(time[$&last] - tlong1)
-let edge    = vecmax((v(p1d) lt half)*early*index) + 1
-let x_cm_mv = 1e3*(v(x1p)[$&edge] + v(x1n)[$&edge])/2
-print time_ns turnon_ns x_cm_mv
+let turnon_ns = 1e9*(time[$&last] - edge_t)
+let cross   = vecmax((phase lt half)*early*index) + 1
+let x_cm_mv = 1e3*(xplus[$&cross] + xminus[$&cross])/2
+let tail_10ns_pct = 100*mean(tail*early)/mean(early)/tail[$&stop]
+let tail_end_ua   = 1e6*tail[$&stop]
+let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
+let step_mv = 1e3*final
+print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv
 
 * A2
-let start   = floor(tlong2/dt)
-let stop    = floor((tlong2 + 247e-9)/dt)
-let window  = (index ge start)*(index le stop)
+let edge_t  = tlong2
+let prev_t  = tlong1 - 5e-9
+let plus    = v(xdut.o2p)
+let minus   = v(xdut.o2n)
+let xplus   = v(xdut.x2p)
+let xminus  = v(xdut.x2n)
+let phase   = v(xdut.p2d)
+let ccp     = v(xdut.o2p) - v(xdut.xa2.xopamp.millerp)
+let ccn     = v(xdut.o2n) - v(xdut.xa2.xopamp.millern)
+let tail    = abs(@n.xdut.xa2.xopamp.xmtail.nsg13_lv_pmos[ids])
+let start   = floor(edge_t/dt)
+let stop    = floor((edge_t + 247e-9)/dt)
 let early   = (index ge start)*(index le start + floor(10e-9/dt))
-let diff    = v(o2p) - v(o2n)
+let window  = (index ge start)*(index le stop)
+let prev    = floor(prev_t/dt)
+let diff    = plus - minus
 let final   = diff[$&stop]
 let outside = abs(diff - final) gt 1e-3*abs(final)
 let last    = vecmax(outside*window*index) + 1
-let time_ns = 1e9*(time[$&last] - tlong2)
-let outside = abs((v(o2p) + v(o2n))/2 - half) gt 0.05
+let time_ns = 1e9*(time[$&last] - edge_t)
+let outside = abs((plus + minus)/2 - half) gt 0.05
 let last    = vecmax(outside*window*index) + 1
-let turnon_ns = 1e9*(time[$&last] - tlong2)
-let edge    = vecmax((v(p2d) lt half)*early*index) + 1
-let x_cm_mv = 1e3*(v(x2p)[$&edge] + v(x2n)[$&edge])/2
-print time_ns turnon_ns x_cm_mv
+let turnon_ns = 1e9*(time[$&last] - edge_t)
+let cross   = vecmax((phase lt half)*early*index) + 1
+let x_cm_mv = 1e3*(xplus[$&cross] + xminus[$&cross])/2
+let tail_10ns_pct = 100*mean(tail*early)/mean(early)/tail[$&stop]
+let tail_end_ua   = 1e6*tail[$&stop]
+let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
+let step_mv = 1e3*final
+print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv
 .endc
 
 .end

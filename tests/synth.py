@@ -68,3 +68,14 @@ def biquad(values, feedback1, feedback2, gain):
         y2 = output[n - 2] if n >= 2 else 0.0
         output[n] = gain * previous + feedback1 * y1 - feedback2 * y2
     return output
+
+
+def level(values, window, rest, edge=2e-9):
+    """Signal at rest that takes values[k] inside window of cycle k."""
+    points = []
+    for cycle, value in enumerate(values):
+        base = cycle * PERIOD
+        start, stop = window
+        points += [(base + start, rest), (base + start + edge, value),
+                   (base + stop, value), (base + stop + edge, rest)]
+    return points

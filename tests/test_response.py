@@ -86,7 +86,7 @@ def test_step_size_does_not_matter():
 
 def test_short_record_fails():
     with pytest.raises(MeasureError):
-        measure(filter_waves(periods=100))
+        measure(filter_waves(periods=60))
 
 
 def test_no_step_fails():
