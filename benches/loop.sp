@@ -110,9 +110,9 @@ XL2N   h2vn  0 cap_cmim w=25.8u l=25.8u
 * 1, found on a fine log grid and interpolated in dB. Phase margin is 180
 * degrees plus the phase there, wrapped into -180 to 180 degrees.
 .control
-tran 2n 2.53u 0 10n
-let t1 = 19*period + 59e-9
-let t2 = 19*period + 121e-9
+tran 2n 3.78u 0 10n
+let t1 = 29*period + 59e-9
+let t2 = 29*period + 121e-9
 let x1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let o1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let x2 = (v(xdut.x2p) + v(xdut.x2n))/2
@@ -132,7 +132,6 @@ alter @voref2[dc] = $o2level
 
 * closed loops, then cmc held
 ac dec 100 1k 3g
-set closed = $curplot
 let zc1 = (v(h1o1p) + v(h1o1n))/2
 let zc2 = (v(h2o2p) + v(h2o2n))/2
 let tdm1 = -(v(h1x1p) - v(h1x1n))/(v(h1ap) - v(h1an))
@@ -144,12 +143,12 @@ alter chold2 = 1
 ac dec 100 1k 3g
 let zo1 = (v(h1o1p) + v(h1o1n))/2
 let zo2 = (v(h2o2p) + v(h2o2n))/2
-let tcm1 = zo1/$closed.zc1 - 1
-let tcm2 = zo2/$closed.zc2 - 1
-let tdm1 = $closed.tdm1
-let tdm2 = $closed.tdm2
-let adm1 = $closed.adm1
-let adm2 = $closed.adm2
+let tcm1 = zo1/ac1.zc1 - 1
+let tcm2 = zo2/ac1.zc2 - 1
+let tdm1 = ac1.tdm1
+let tdm2 = ac1.tdm2
+let adm1 = ac1.adm1
+let adm2 = ac1.adm2
 let index = vector(length(frequency))
 
 let position = 1

@@ -5,7 +5,7 @@ ATALF response: sampled step response of the whole filter
 
 .include benches/filter_fixture.inc
 
-.param tstep  = {16 * period + 30n}
+.param tstep  = {12 * period + 30n}
 .param step   = 0.1
 
 * The step lands in phase 1, while the input sits at VDD. The impulse response
@@ -18,7 +18,7 @@ Bsignal signal 0 V = {step} * u(time - {tstep})
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2n 8.28u
+tran 2n 7.78u
 wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.p2)
 .endc
 

@@ -75,3 +75,13 @@ def test_bench_figures():
 def test_bench_too_short_fails():
     with pytest.raises(MeasureError):
         measure(tone_waves(periods=SETTLING + SAMPLES - 5))
+
+
+def test_swing_is_the_output_peak_to_peak():
+    columns = tone_waves(amplitude=0.265, second=0.0005)
+    # halve the output only: the swing follows the output, not the input
+    for name in ("v(voutp)", "v(voutn)"):
+        columns[name] = 0.6 + 0.5 * (columns[name] - 0.6)
+    result = dict(measure(columns))
+    assert result["vout_pp_v"] == pytest.approx(0.265, rel=1e-3)
+    assert result["gain_db"] == pytest.approx(-6.0206, abs=0.01)
