@@ -4,26 +4,27 @@ ATALF common-mode error ratio per cycle in both integrator positions
 * =============================================================================
 
 * uic starts every node at 0 V under the fixture's supply ramp, which is the
-* first of three runs: 32 cycles from power-up, then two runs of 12 cycles,
-* each opened by a charge of -/+ C_I x 100 mV pushed into the CMFB input node
-* of both op-amps during their off phase. That moves cmc by +100 mV and then
-* -100 mV from its settled value. C_I is taken as 0.6 pF, and only the first
+* first run: 28 cycles from power-up. Four runs of 9 cycles follow, each
+* opened by a charge pushed into the CMFB input node of one op-amp during its
+* off phase: -C_I x 100 mV into A1, then A2, then +C_I x 100 mV into A1, then
+* A2. That moves its cmc by +100 mV or -100 mV from the settled value. The
+* positions are kicked apart because each one's CM error also reaches the
+* other through the network and the bias (0.56 against 0.20 for A2 at tt
+* when both were kicked together). C_I is taken as 0.6 pF, and only the first
 * error's size depends on it.
 .include benches/filter_fixture.inc
 
 .param qkick  = {0.6p*0.1}
-.param tkick1 = {32*period}
-.param tkick2 = {44*period}
 .csparam vdd    = {vdd}
 .csparam period = {period}
 
 Vsignal signal 0 0
 
 * A1 is off in phase 2, A2 in phase 1
-Ikick11 0 xdut.xa1.xcmfb.sum PULSE(0 {-qkick/10n} {tkick1 + 70n} 0.5n 0.5n 9.5n 1 1)
-Ikick12 0 xdut.xa1.xcmfb.sum PULSE(0 {qkick/10n}  {tkick2 + 70n} 0.5n 0.5n 9.5n 1 1)
-Ikick21 0 xdut.xa2.xcmfb.sum PULSE(0 {-qkick/10n} {tkick1 + 8n}  0.5n 0.5n 9.5n 1 1)
-Ikick22 0 xdut.xa2.xcmfb.sum PULSE(0 {qkick/10n}  {tkick2 + 8n}  0.5n 0.5n 9.5n 1 1)
+Ikick11 0 xdut.xa1.xcmfb.sum PULSE(0 {-qkick/10n} {28*period + 70n} 0.5n 0.5n 9.5n 1 1)
+Ikick21 0 xdut.xa2.xcmfb.sum PULSE(0 {-qkick/10n} {37*period + 8n}  0.5n 0.5n 9.5n 1 1)
+Ikick12 0 xdut.xa1.xcmfb.sum PULSE(0 {qkick/10n}  {46*period + 70n} 0.5n 0.5n 9.5n 1 1)
+Ikick22 0 xdut.xa2.xcmfb.sum PULSE(0 {qkick/10n}  {55*period + 8n}  0.5n 0.5n 9.5n 1 1)
 
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
@@ -39,34 +40,36 @@ Ikick22 0 xdut.xa2.xcmfb.sum PULSE(0 {qkick/10n}  {tkick2 + 8n}  0.5n 0.5n 9.5n 
 * gives 1, because its start or kick did not reach the loop, and so does a run
 * that ends more than 50 mV from VDD/2.
 * From power-up the bias starts too, and cmc tracks its reference as it
-* settles over about 15 cycles, so that run's ratio follows the bias and not
-* the loop. cm_ratio is therefore the worse of the two kicked runs, and the
+* settles, so that run's ratio follows the bias and not the loop. cm_ratio is therefore the worse of the two kicked runs, and the
 * power-up run is judged by where it ends (cm_zero_end_mv).
 .control
-tran 2n 7.0u uic
+tran 2n 8.03u uic
 linearize v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 let dt    = time[1] - time[0]
 let half  = vdd/2
-let first = vector(3)
-let first[1] = 32
-let first[2] = 44
 let length = vector(3)
-let length[0] = 32
-let length[1] = 12
-let length[2] = 12
+let length[0] = 28
+let length[1] = 9
+let length[2] = 9
 
 let position = 1
 while position le 2
+  let first = vector(3)
   if position eq 1
     let cm   = (v(xdut.o1p) + v(xdut.o1n))/2
     let read = 59e-9
+    let first[1] = 28
+    let first[2] = 46
   else
     let cm   = (v(xdut.o2p) + v(xdut.o2n))/2
     let read = 121e-9
+    let first[1] = 37
+    let first[2] = 55
   end
-  let err = vector(56)
+  let first[0] = 0
+  let err = vector(64)
   let k = 0
-  while k lt 56
+  while k lt 64
     let idx = floor((read + period*k)/dt)
     let err[k] = cm[idx] - half
     let k = k + 1
@@ -105,14 +108,12 @@ while position le 2
   end
 
   let cm_ratio_zero  = ratio[0]
-  let cm_ratio_plus  = ratio[1]
-  let cm_ratio_minus = ratio[2]
+  let cm_ratio_minus = ratio[1]
+  let cm_ratio_plus  = ratio[2]
   let cm_ratio       = max(ratio[1], ratio[2])
-  let cm_zero_end_mv = abs(err[31]) * 1000
-  let cm_zero_signed_mv = err[31] * 1000
-  print position cm_ratio_zero cm_zero_signed_mv cm_zero_end_mv cm_ratio_plus cm_ratio_minus cm_ratio
+  let cm_zero_end_mv = abs(err[27]) * 1000
+  let cm_zero_signed_mv = err[27] * 1000
+  print cm_ratio_zero cm_zero_signed_mv cm_zero_end_mv cm_ratio_plus cm_ratio_minus cm_ratio
   let position = position + 1
 end
-.endc
-
 .end

@@ -177,9 +177,9 @@ while position le 2
     let phase = 180/pi*cph(t)
     let below = vecmin((mag ge 0)*1e9 + index)
     let i0    = below - 1
-    let w     = mag[i0]/(mag[i0] - mag[below])
-    let ugf   = real(frequency[i0])*(real(frequency[below])/real(frequency[i0]))^w
-    let pm    = 180 + phase[i0] + w*(phase[below] - phase[i0])
+    let w     = mag[$&i0]/(mag[$&i0] - mag[$&below])
+    let ugf   = real(frequency[$&i0])*(real(frequency[$&below])/real(frequency[$&i0]))^w
+    let pm    = 180 + phase[$&i0] + w*(phase[$&below] - phase[$&i0])
     let pm    = pm - 360*floor((pm + 180)/360)
     if kind eq 0
       let dm_pm_deg  = pm

@@ -19,7 +19,7 @@ Vsignal signal 0 SIN(0 {swing / 2} {ftone})
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2n 15.76u
+tran 2n 15.28u
 wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(vdd) i(vdd)
 .endc
 
