@@ -116,4 +116,6 @@ while position le 2
   print cm_ratio_zero cm_zero_signed_mv cm_zero_end_mv cm_ratio_plus cm_ratio_minus cm_ratio
   let position = position + 1
 end
+.endc
+
 .end
