@@ -17,11 +17,13 @@ Vsignal signal 0 0
 * Held copies
 * -----------------------------------------------------------------------------
 * Each copy has its own bias and supply, the network with its switches at DC,
-* both op-amps and the filter's wire loads and output route. The differential
-* loop is opened at the inputs of the on op-amp by series voltage injection,
-* and its X nodes get their level through 1 GOhm. A servo of gain 10 drives
-* the CMFB input node through 1 GOhm, which sets the output CM at DC and
-* couples less than 1e-3 of the loop signal above 10 MHz.
+* the op-amp that is on, and the filter's wire loads and output route. The
+* other op-amp's outputs sit at VDD, where its pull-ups hold them while it is
+* off, and its X nodes get ground through 1 GOhm. The differential loop is
+* opened at the inputs of the on op-amp by series voltage injection, and its
+* X nodes get their level through 1 GOhm. A servo of gain 10 drives the CMFB
+* input node through 1 GOhm, which sets the output CM at DC and couples less
+* than 1e-3 of the loop signal above 10 MHz.
 *
 * The common-mode loop is found from the output CM impedance, once closed
 * and once with cmc held by 1 F: closed = open/(1 + T) (Blackman). Its
@@ -30,12 +32,16 @@ Vsignal signal 0 0
 Vddac  vddac 0 {vdd}
 Vinac  vinac 0 {vdd/2}
 
+* The bias has a zero-current state, and the operating point after the
+* transient starts from its last solution, so each copy's bias is steered to
+* its working state.
+.nodeset v(vbp1)={vdd - 0.5} v(vbn1)=0.45 v(vbp2)={vdd - 0.5} v(vbn2)=0.45
+
 * phase 1 held: A1 on, input at VDD, A2 off
 Xbias1 vddac vbp1 vbn1 vbc1 vddac 0 atalf_bias
-Xnet1  vddac vddac h1x1p h1x1n h1o1p h1o1n h1x2p h1x2n h1o2p h1o2n
+Xnet1  vddac vddac h1x1p h1x1n h1o1p h1o1n h1x2p h1x2n vddac vddac
 +      vddac 0 vddac 0 0 vddac 0 vddac vddac 0 atalf_scnet
 Xa11   h1ap h1an h1o1p h1o1n vddac 0 vbp1 vbn1 vbc1 vddac 0 atalf_amp
-Xa12   h1x2p h1x2n h1o2p h1o2n 0 vddac vbp1 vbn1 vbc1 vddac 0 atalf_amp
 Vinj1p h1ap  h1x1p dc 0 ac 0.5
 Vinj1n h1an  h1x1n dc 0 ac 0.5 180
 Rx1p   h1ap  xref1 1e9
@@ -51,24 +57,15 @@ Icm1n  0     h1o1n dc 0 ac 0.5
 Chold1 xa11.cmc 0  1e-18
 XW1O1P h1o1p 0 cparasitic c=40f
 XW1O1N h1o1n 0 cparasitic c=40f
-XW1O2P h1o2p 0 cparasitic c=40f
-XW1O2N h1o2n 0 cparasitic c=40f
 XW1X1P h1x1p 0 cparasitic c=5f
 XW1X1N h1x1n 0 cparasitic c=5f
 XW1X2P h1x2p 0 cparasitic c=5f
 XW1X2N h1x2n 0 cparasitic c=5f
-XR1P   h1o2p h1vp Rparasitic r=5
-XR1N   h1o2n h1vn Rparasitic r=5
-XW1VP  h1vp  0 cparasitic c=20f
-XW1VN  h1vn  0 cparasitic c=20f
-XL1P   h1vp  0 cap_cmim w=25.8u l=25.8u
-XL1N   h1vn  0 cap_cmim w=25.8u l=25.8u
 
 * phase 2 held: A2 on, input valid, A1 off
 Xbias2 vddac vbp2 vbn2 vbc2 vddac 0 atalf_bias
-Xnet2  vinac vinac h2x1p h2x1n h2o1p h2o1n h2x2p h2x2n h2o2p h2o2n
+Xnet2  vinac vinac h2x1p h2x1n vddac vddac h2x2p h2x2n h2o2p h2o2n
 +      0 vddac 0 vddac vddac 0 vddac 0 vddac 0 atalf_scnet
-Xa21   h2x1p h2x1n h2o1p h2o1n 0 vddac vbp2 vbn2 vbc2 vddac 0 atalf_amp
 Xa22   h2ap h2an h2o2p h2o2n vddac 0 vbp2 vbn2 vbc2 vddac 0 atalf_amp
 Vinj2p h2ap  h2x2p dc 0 ac 0.5
 Vinj2n h2an  h2x2n dc 0 ac 0.5 180
@@ -83,8 +80,6 @@ Voref2 oref2 0     dc {vdd/2}
 Icm2p  0     h2o2p dc 0 ac 0.5
 Icm2n  0     h2o2n dc 0 ac 0.5
 Chold2 xa22.cmc 0  1e-18
-XW2O1P h2o1p 0 cparasitic c=40f
-XW2O1N h2o1n 0 cparasitic c=40f
 XW2O2P h2o2p 0 cparasitic c=40f
 XW2O2N h2o2n 0 cparasitic c=40f
 XW2X1P h2x1p 0 cparasitic c=5f
@@ -110,9 +105,9 @@ XL2N   h2vn  0 cap_cmim w=25.8u l=25.8u
 * 1, found on a fine log grid and interpolated in dB. Phase margin is 180
 * degrees plus the phase there, wrapped into -180 to 180 degrees.
 .control
-tran 2n 3.78u 0 10n
-let t1 = 29*period + 59e-9
-let t2 = 29*period + 121e-9
+tran 2n 2.53u 0 10n
+let t1 = 19*period + 59e-9
+let t2 = 19*period + 121e-9
 let x1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let o1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let x2 = (v(xdut.x2p) + v(xdut.x2n))/2

@@ -15,14 +15,15 @@ startup: constant-gm reference after a supply ramp
 * -----------------------------------------------------------------------------
 * Supply, clocks and bias
 * -----------------------------------------------------------------------------
-* The clocks switch for 2 us before each reading and a little after, so that
-* the switch kicks on vbp are present when it is read. A receiver's clock
-* running through the whole ramp would cost hundreds of simulated cycles.
+* The clocks switch for 0.5 us before each reading, six time constants of
+* vbp, so that the switch kicks on vbp are present when it is read. A
+* receiver's clock running through the whole ramp would cost hundreds of
+* simulated cycles.
 Vdd    vdd   0     PWL(0 0 {ramp_us*1u} {vdd})
 Vck1   ck1   0     PULSE(0 1 1n 1n 1n 57.5n {period})
 Vck2   ck2   0     PULSE(0 1 63.5n 1n 1n 57.5n {period})
-Vgate  gate  0     PWL(0 0 {tread - 2u} 0 {tread - 2u + 1n} 1 {tread + 0.3u} 1 {tread + 0.3u + 1n} 0
-+                      {tlate - 2u} 0 {tlate - 2u + 1n} 1 {tlate + 0.3u} 1 {tlate + 0.3u + 1n} 0)
+Vgate  gate  0     PWL(0 0 {tread - 0.5u} 0 {tread - 0.5u + 1n} 1 {tread + 0.1u} 1 {tread + 0.1u + 1n} 0
++                      {tlate - 0.5u} 0 {tlate - 0.5u + 1n} 1 {tlate + 0.1u} 1 {tlate + 0.1u + 1n} 0)
 Bphi1  phi1s 0     V = v(vdd) * v(ck1) * v(gate)
 Bphi2  phi2s 0     V = v(vdd) * v(ck2) * v(gate)
 Rphi1  phi1s phi1  100
@@ -57,7 +58,7 @@ Cout2n out2n 0 3.42p
 .control
 let t_read = ramp_us*1e-6 + 5e-6
 let t_late = t_read + 50e-6
-let t_stop = t_late + 0.5e-6
+let t_stop = t_late + 0.2e-6
 tran 20n $&t_stop 0 200n
 
 let iread_ua = i(Vread)*1e6

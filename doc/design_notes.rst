@@ -123,3 +123,34 @@ only through ngspice's transient fallback. The bench holds the op-amp off for
 a full phase before the measured edge, so the figure is taken from a settled
 state, but the start itself is not defined yet. A supply ramp, as in the
 whole-filter benches, is the intended fix and is open.
+
+11. Block benches on another network
+------------------------------------
+
+The settle, loop and cmratio benches carried their own copy of the network
+with the plan's first capacitors, 60 fF of output wiring and ideal C_DC plate
+drives (design review R13), so their figures judged a network that was never
+built. settle and cmratio now instantiate atalf_filter itself, with bench
+clocks at phi1 and phi2, which brings atalf_scnet, atalf_clk, atalf_bias, both
+atalf_amp positions and the filter's wire loads exactly as built. loop holds
+one copy of atalf_scnet with both op-amps and its own atalf_bias in each
+phase, with the switches at DC and the filter's wire loads and output route.
+The only cap_cmim lines left in `benches/` are the next stage's C_IN on each
+output and the neighbours on vcm.
+
+The settle bench now starts from a 0.25 us supply ramp, as the whole-filter
+benches do, which closes note 10. Its step is an input step of 0.56 V held
+for the three samples before the stretched phases, which leaves 0.246 V on A1
+and 0.257 V on A2 at the end of their 250 ns phases. At tt it gives 19.7 ns
+(A1) and 24.5 ns (A2) to 0.1%, against 26.4 and 22.3 ns on the old network.
+
+12. Mutual coupling of the CM loops
+-----------------------------------
+
+With both CMFBs kicked in the same cycle, A2's CM error after the kick fell
+173, 15.6, 5.4 and 3.0 mV from its final value, and the last counted ratio
+read 0.56 against the 0.5 row (`signoff sim signoff/atalf.toml cmratio
+--corner tt`, schematic). With A2 kicked alone the same errors fell 173, 21.3
+and 4.2 mV, ratios 0.12 and 0.20. The slow residual came from A1's own CM
+error reaching A2 through the network and the shared bias, not from A2's
+loop. cmratio now kicks each CMFB in its own run of 9 cycles.
