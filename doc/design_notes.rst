@@ -154,3 +154,21 @@ read 0.56 against the 0.5 row (`signoff sim signoff/atalf.toml cmratio
 and 4.2 mV, ratios 0.12 and 0.20. The slow residual came from A1's own CM
 error reaching A2 through the network and the shared bias, not from A2's
 loop. cmratio now kicks each CMFB in its own run of 9 cycles.
+
+13. Operating point of the held loop copies
+-------------------------------------------
+
+The loop bench runs a short transient of the whole filter to find the
+end-of-phase X and output common modes, then biases two held copies of the
+core to them for the AC analysis. In its first form each copy also held the
+off op-amp, whose CMFB input and internal nodes have no DC path, and the
+copies' bias had no node set. The operating point then failed gmin and source
+stepping and fell back to a transient one, which after the transient started
+from the last solution and left the copies' bias near its zero-current state.
+The CM loop gain read 18 dB at 1 kHz and crossed 0 dB at 10 kHz, where an
+operating point from scratch gives 55 dB and about 13 MHz (`signoff sim
+signoff/atalf.toml loop --corner tt`, schematic). The off op-amp is now left
+out, its outputs tied to VDD where its pull-ups hold them, its X nodes get
+ground through 1 GOhm, and each copy's vbp and vbn are set as nodes. The
+operating point converges by dynamic gmin stepping, and the CM phase margin
+is 69.0 degrees at 13.3 MHz (A1) and 69.0 degrees at 13.2 MHz (A2).

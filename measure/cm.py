@@ -13,7 +13,7 @@ POSITIONS = [
     ("a2", "v(phi2)", "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.xa2.xcmfb.sum)"),
 ]
 COLUMNS = ["time", "v(vdd)"] + sorted({name for position in POSITIONS for name in position[1:]})
-LAST = 3
+LAST = 2
 
 
 # -----------------------------------------------------------------------------

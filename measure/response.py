@@ -10,7 +10,7 @@ from measure.wave import (MeasureError, crossings, differential, main_guard, pha
                           read_wrdata, report, run_dir, sample)
 
 COLUMNS = ["time", "v(phi2)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(xdut.p2)"]
-RECORD = 48
+RECORD = 44
 
 
 # -----------------------------------------------------------------------------

@@ -75,7 +75,7 @@ def test_offset_read_in_the_on_phase_only():
 
 
 def test_too_few_samples_fail():
-    columns = cm_waves(np.zeros(2), np.zeros(2), periods=2)
+    columns = cm_waves(np.zeros(1), np.zeros(1), periods=1)
     with pytest.raises(MeasureError):
         measure(columns)
 
