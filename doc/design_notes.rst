@@ -172,3 +172,29 @@ out, its outputs tied to VDD where its pull-ups hold them, its X nodes get
 ground through 1 GOhm, and each copy's vbp and vbn are set as nodes. The
 operating point converges by dynamic gmin stepping, and the CM phase margin
 is 69.0 degrees at 13.3 MHz (A1) and 69.0 degrees at 13.2 MHz (A2).
+
+14. Simulation time of the sign-off run
+---------------------------------------
+
+The first cut's `signoff run` took about 190 CPU-minutes, 112 of them in 33
+runs of the 60-period cm bench, against a budget of 150 CPU-minutes once the
+op-amps are extracted. Each whole-filter bench now keeps only the record its
+figure needs, and the three share one fixture (`benches/filter_fixture.inc`)
+with a 0.25 us supply ramp:
+
+- response: the step at cycle 10 and 44 output samples, where the impulse
+  response has fallen below 1e-4 after about 40. At tt the figures are those
+  of the 150-period record (498.6 kHz, -0.015 dB, 22.50 dB).
+- cm: 22 periods, the worse of the last two samples. The output CM
+  approaches its final value at about 0.75 a cycle for 20 cycles after the
+  op-amps start switching, so the reading lies about 2 mV above the
+  60-period one at tt (34.9 and 20.6 mV). The CMFB loop itself settles at
+  0.1 to 0.2 a cycle (cmratio), and the slow part follows the bias. A run
+  with the clocks held until the bias had settled with both op-amps off
+  approached from below and still moved 0.4 mV a cycle after 12 cycles, so
+  the slow part is the bias under the switching load, not its start.
+- tone: the specification's 40 settling and 80 sampled cycles, nothing
+  more.
+
+The planted cm fault now aims at the settle bench's CM row, a run of about
+1.5 CPU-minutes at tt, in place of the cm row with its whole-filter runs.
