@@ -198,3 +198,33 @@ with a 0.25 us supply ramp:
 
 The planted cm fault now aims at the settle bench's CM row, a run of about
 1.5 CPU-minutes at tt, in place of the cm row with its whole-filter runs.
+
+15. DC gain of the loop bench against opamp_op
+----------------------------------------------
+
+Design review R14 asks the loop bench's DC gain to agree within 3 dB with the
+end-of-phase DC gain of opamp_op. With the held copies biased to the
+filter's own end-of-phase levels (X within 27 mV of ground, output CM 11 to
+38 mV above VDD/2), the loop bench reads the following on the first-cut
+op-amp, from `signoff sim signoff/atalf.toml loop --corner C` and
+`signoff sim signoff/atalf.toml opamp_op --corner C` (schematic). opamp_op
+covers A1 alone.
+
+.. table::
+
+   =========  ==============  ==============  ================
+   corner     loop A1 (dB)    loop A2 (dB)    opamp_op A1 (dB)
+   =========  ==============  ==============  ================
+   tt         56.8            65.1            61.8
+   slow_cold  63.7            64.0            64.6
+   fast_hot   43.3            43.4            28.1
+   =========  ==============  ==============  ================
+
+The two agree at slow_cold only. At fast_hot the gap is 15 dB although the
+loop bench now sits at the switched CM levels, so those levels are not its
+cause. opamp_op starts from an operating point at full supply, runs four
+cycles on its own network and reads the gain from the small-signal
+parameters of the last time point. A node that has not settled within the
+phase there (the folding node with the sinks in triode, R12) is a likely
+cause, not yet checked. The comparison stays open until opamp_op runs on the
+filter's network in both positions.
