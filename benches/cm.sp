@@ -15,7 +15,7 @@ Vsignal signal 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 2n 2.78u 0 10n
+tran 2n 3.28u 0 10n
 wrdata wave.dat v(vdd) v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xa1.xcmfb.sum) v(xdut.xa2.xcmfb.sum)
 .endc
 

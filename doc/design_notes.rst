@@ -185,10 +185,10 @@ with a 0.25 us supply ramp:
 - response: the step at cycle 10 and 44 output samples, where the impulse
   response has fallen below 1e-4 after about 40. At tt the figures are those
   of the 150-period record (498.6 kHz, -0.015 dB, 22.50 dB).
-- cm: 22 periods, the worse of the last two samples. The output CM
+- cm: 26 periods, the worse of the last two samples. The output CM
   approaches its final value at about 0.75 a cycle for 20 cycles after the
-  op-amps start switching, so the reading lies about 2 mV above the
-  60-period one at tt (34.9 and 20.6 mV). The CMFB loop itself settles at
+  op-amps start switching, so the reading lies about 0.6 mV above the
+  60-period one at tt (34.9 and 20.6 mV). At 22 periods it lay 2.0 mV above. The CMFB loop itself settles at
   0.1 to 0.2 a cycle (cmratio), and the slow part follows the bias. A run
   with the clocks held until the bias had settled with both op-amps off
   approached from below and still moved 0.4 mV a cycle after 12 cycles, so
