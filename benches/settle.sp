@@ -77,8 +77,10 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 * edge. The X common mode is read where the delayed phase crosses VDD/2. The
 * tail current is averaged over the first 10 ns against its end-of-phase
 * value, and C_c's voltage change is taken from the end of the position's
-* previous on phase to the edge. cm_end_mv is the output CM's distance from
-* VDD/2 at the end of the stretched phase, the short bench's CM row.
+* previous on phase to the edge. cm_sample_mv is the output CM's distance
+* from VDD/2 at the sampling instant of that previous phase, 1 ns before its
+* phi falls, which is the short bench's CM row. The end of a stretched phase
+* is no sampling instant, and the CM drifts there.
 .control
 tran 50p $&tend 0 1n
 linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp.millerp) v(xdut.xa1.xopamp.millern) v(xdut.xa2.xopamp.millerp) v(xdut.xa2.xopamp.millern) @n.xdut.xa1.xopamp.xmtail.nsg13_lv_pmos[ids] @n.xdut.xa2.xopamp.xmtail.nsg13_lv_pmos[ids]
@@ -88,7 +90,7 @@ let half  = vdd/2
 
 * A1
 let edge_t  = tlong1
-let prev_t  = tlong1 - period + 59e-9
+let prev_t  = tlong1 - period + 58e-9
 let plus    = v(xdut.o1p)
 let minus   = v(xdut.o1n)
 let xplus   = v(xdut.x1p)
@@ -116,8 +118,8 @@ let tail_10ns_pct = 100*mean(tail*early)/mean(early)/tail[$&stop]
 let tail_end_ua   = 1e6*tail[$&stop]
 let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
 let step_mv = 1e3*final
-let cm_end_mv = 1e3*abs((plus[$&stop] + minus[$&stop])/2 - half)
-print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv cm_end_mv
+let cm_sample_mv = 1e3*abs((plus[$&prev] + minus[$&prev])/2 - half)
+print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv cm_sample_mv
 
 * A2
 let edge_t  = tlong2
@@ -149,8 +151,8 @@ let tail_10ns_pct = 100*mean(tail*early)/mean(early)/tail[$&stop]
 let tail_end_ua   = 1e6*tail[$&stop]
 let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
 let step_mv = 1e3*final
-let cm_end_mv = 1e3*abs((plus[$&stop] + minus[$&stop])/2 - half)
-print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv cm_end_mv
+let cm_sample_mv = 1e3*abs((plus[$&prev] + minus[$&prev])/2 - half)
+print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv cm_sample_mv
 .endc
 
 .end
