@@ -196,8 +196,12 @@ with a 0.25 us supply ramp:
 - tone: the specification's 40 settling and 80 sampled cycles, nothing
   more.
 
-The planted cm fault now aims at the settle bench's CM row, a run of about
-1.5 CPU-minutes at tt, in place of the cm row with its whole-filter runs.
+The planted cm fault (one C_CM unit 10% small) now aims at the settle
+bench's own CM row (cm_settle, the output CM at the last ordinary sampling
+instant), a run of about 1.5 CPU-minutes, in place of the cm row with its
+whole-filter runs. At tt it moves that figure from 36.0 and 21.2 mV (A1, A2)
+to 94.1 and 81.3 mV (`signoff sim signoff/atalf.toml settle --corner tt` on a
+patched copy).
 
 15. DC gain of the loop bench against opamp_op
 ----------------------------------------------
