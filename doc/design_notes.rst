@@ -141,8 +141,21 @@ output and the neighbours on vcm.
 The settle bench now starts from a 0.25 us supply ramp, as the whole-filter
 benches do, which closes note 10. Its step is an input step of 0.56 V held
 for the three samples before the stretched phases, which leaves 0.246 V on A1
-and 0.257 V on A2 at the end of their 250 ns phases. At tt it gives 19.7 ns
-(A1) and 24.5 ns (A2) to 0.1%, against 26.4 and 22.3 ns on the old network.
+and 0.257 V on A2 at the end of their 250 ns phases. On the first-cut
+op-amp it gives the times to 0.1% below, from `signoff sim
+signoff/atalf.toml settle --corner C` (schematic).
+
+.. table::
+
+   =========  ==================  ==================
+   corner     this bench A1 / A2  old network A1 / A2
+   =========  ==================  ==================
+   tt         19.6 / 24.4 ns      26.4 / 22.3 ns
+   slow_cold  26.3 / 29.0 ns      31.0 / 28.1 ns
+   fast_hot   32.4 / 36.9 ns      73.2 / 43.2 ns
+   =========  ==================  ==================
+
+The fast_hot miss of the first cut does not appear on the built network.
 
 12. Mutual coupling of the CM loops
 -----------------------------------
