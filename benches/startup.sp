@@ -15,17 +15,17 @@ startup: constant-gm reference after a supply ramp
 * -----------------------------------------------------------------------------
 * Supply, clocks and bias
 * -----------------------------------------------------------------------------
-* The clocks switch for 0.5 us before each reading, six time constants of
-* vbp, so that the switch kicks on vbp are present when it is read. A
-* receiver's clock running through the whole ramp would cost hundreds of
-* simulated cycles.
+* The clocks switch for four periods before each reading and one after, so
+* that the switch kicks on vbp are present when it is read. They are pulse
+* trains of five periods, because a gated clock still sets a breakpoint at
+* every edge while idle.
 Vdd    vdd   0     PWL(0 0 {ramp_us*1u} {vdd})
-Vck1   ck1   0     PULSE(0 1 1n 1n 1n 57.5n {period})
-Vck2   ck2   0     PULSE(0 1 63.5n 1n 1n 57.5n {period})
-Vgate  gate  0     PWL(0 0 {tread - 0.5u} 0 {tread - 0.5u + 1n} 1 {tread + 0.1u} 1 {tread + 0.1u + 1n} 0
-+                      {tlate - 0.5u} 0 {tlate - 0.5u + 1n} 1 {tlate + 0.1u} 1 {tlate + 0.1u + 1n} 0)
-Bphi1  phi1s 0     V = v(vdd) * v(ck1) * v(gate)
-Bphi2  phi2s 0     V = v(vdd) * v(ck2) * v(gate)
+Vck1r  ck1r  0     PULSE(0 1 {tread - 0.5u + 1n}    1n 1n 57.5n {period} 5)
+Vck1l  ck1   ck1r  PULSE(0 1 {tlate - 0.5u + 1n}    1n 1n 57.5n {period} 5)
+Vck2r  ck2r  0     PULSE(0 1 {tread - 0.5u + 63.5n} 1n 1n 57.5n {period} 5)
+Vck2l  ck2   ck2r  PULSE(0 1 {tlate - 0.5u + 63.5n} 1n 1n 57.5n {period} 5)
+Bphi1  phi1s 0     V = v(vdd) * v(ck1)
+Bphi2  phi2s 0     V = v(vdd) * v(ck2)
 Rphi1  phi1s phi1  100
 Rphi2  phi2s phi2  100
 

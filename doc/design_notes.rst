@@ -208,6 +208,11 @@ with a 0.25 us supply ramp:
   the slow part is the bias under the switching load, not its start.
 - tone: the specification's 40 settling and 80 sampled cycles, nothing
   more.
+- startup: the clock buffers and both op-amps switch for five periods
+  around each reading. A clock gated off between the readings still set a
+  breakpoint at every edge, and 19 300 of the run's 30 100 time points fell
+  in the idle 49 us. Pulse trains of five periods cut the two runs at tt
+  from 213 s to 58 s of CPU.
 
 The planted cm fault (one C_CM unit 10% small) now aims at the settle
 bench's own CM row (cm_settle, the output CM at the last ordinary sampling
