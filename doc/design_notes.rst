@@ -123,3 +123,130 @@ only through ngspice's transient fallback. The bench holds the op-amp off for
 a full phase before the measured edge, so the figure is taken from a settled
 state, but the start itself is not defined yet. A supply ramp, as in the
 whole-filter benches, is the intended fix and is open.
+
+11. Block benches on another network
+------------------------------------
+
+The settle, loop and cmratio benches carried their own copy of the network
+with the plan's first capacitors, 60 fF of output wiring and ideal C_DC plate
+drives (design review R13), so their figures judged a network that was never
+built. settle and cmratio now instantiate atalf_filter itself, with bench
+clocks at phi1 and phi2, which brings atalf_scnet, atalf_clk, atalf_bias, both
+atalf_amp positions and the filter's wire loads exactly as built. loop holds
+one copy of atalf_scnet with both op-amps and its own atalf_bias in each
+phase, with the switches at DC and the filter's wire loads and output route.
+The only cap_cmim lines left in `benches/` are the next stage's C_IN on each
+output and the neighbours on vcm.
+
+The settle bench now starts from a 0.25 us supply ramp, as the whole-filter
+benches do, which closes note 10. Its step is an input step of 0.56 V held
+for the three samples before the stretched phases, which leaves 0.246 V on A1
+and 0.257 V on A2 at the end of their 250 ns phases. On the first-cut
+op-amp it gives the times to 0.1% below, from `signoff sim
+signoff/atalf.toml settle --corner C` (schematic).
+
+.. table::
+
+   =========  ==================  ==================
+   corner     this bench A1 / A2  old network A1 / A2
+   =========  ==================  ==================
+   tt         19.6 / 24.4 ns      26.4 / 22.3 ns
+   slow_cold  26.3 / 29.0 ns      31.0 / 28.1 ns
+   fast_hot   32.4 / 36.9 ns      73.2 / 43.2 ns
+   =========  ==================  ==================
+
+The fast_hot miss of the first cut does not appear on the built network.
+
+12. Mutual coupling of the CM loops
+-----------------------------------
+
+With both CMFBs kicked in the same cycle, A2's CM error after the kick fell
+173, 15.6, 5.4 and 3.0 mV from its final value, and the last counted ratio
+read 0.56 against the 0.5 row (`signoff sim signoff/atalf.toml cmratio
+--corner tt`, schematic). With A2 kicked alone the same errors fell 173, 21.3
+and 4.2 mV, ratios 0.12 and 0.20. The slow residual came from A1's own CM
+error reaching A2 through the network and the shared bias, not from A2's
+loop. cmratio now kicks each CMFB in its own run of 9 cycles.
+
+13. Operating point of the held loop copies
+-------------------------------------------
+
+The loop bench runs a short transient of the whole filter to find the
+end-of-phase X and output common modes, then biases two held copies of the
+core to them for the AC analysis. In its first form each copy also held the
+off op-amp, whose CMFB input and internal nodes have no DC path, and the
+copies' bias had no node set. The operating point then failed gmin and source
+stepping and fell back to a transient one, which after the transient started
+from the last solution and left the copies' bias near its zero-current state.
+The CM loop gain read 18 dB at 1 kHz and crossed 0 dB at 10 kHz, where an
+operating point from scratch gives 55 dB and about 13 MHz (`signoff sim
+signoff/atalf.toml loop --corner tt`, schematic). The off op-amp is now left
+out, its outputs tied to VDD where its pull-ups hold them, its X nodes get
+ground through 1 GOhm, and each copy's vbp and vbn are set as nodes. The
+operating point converges by dynamic gmin stepping, and the CM phase margin
+is 69.0 degrees at 13.3 MHz (A1) and 69.0 degrees at 13.2 MHz (A2).
+
+14. Simulation time of the sign-off run
+---------------------------------------
+
+The first cut's `signoff run` took about 190 CPU-minutes, 112 of them in 33
+runs of the 60-period cm bench, against a budget of 150 CPU-minutes once the
+op-amps are extracted. Each whole-filter bench now keeps only the record its
+figure needs, and the three share one fixture (`benches/filter_fixture.inc`)
+with a 0.25 us supply ramp:
+
+- response: the step at cycle 10 and 44 output samples, where the impulse
+  response has fallen below 1e-4 after about 40. At tt the figures are those
+  of the 150-period record (498.6 kHz, -0.015 dB, 22.50 dB).
+- cm: 26 periods, the worse of the last two samples. The output CM
+  approaches its final value at about 0.75 a cycle for 20 cycles after the
+  op-amps start switching, so the reading lies about 0.6 mV above the
+  60-period one at tt (34.9 and 20.6 mV). At 22 periods it lay 2.0 mV above. The CMFB loop itself settles at
+  0.1 to 0.2 a cycle (cmratio), and the slow part follows the bias. A run
+  with the clocks held until the bias had settled with both op-amps off
+  approached from below and still moved 0.4 mV a cycle after 12 cycles, so
+  the slow part is the bias under the switching load, not its start.
+- tone: the specification's 40 settling and 80 sampled cycles, nothing
+  more.
+- startup: the clock buffers and both op-amps switch for five periods
+  around each reading. A clock gated off between the readings still set a
+  breakpoint at every edge, and 19 300 of the run's 30 100 time points fell
+  in the idle 49 us. Pulse trains of five periods cut the two runs at tt
+  from 213 s to 58 s of CPU.
+
+The planted cm fault (one C_CM unit 10% small) now aims at the settle
+bench's own CM row (cm_settle, the output CM at the last ordinary sampling
+instant), a run of about 1.5 CPU-minutes, in place of the cm row with its
+whole-filter runs. At tt it moves that figure from 36.0 and 21.2 mV (A1, A2)
+to 94.1 and 81.3 mV (`signoff sim signoff/atalf.toml settle --corner tt` on a
+patched copy).
+
+15. DC gain of the loop bench against opamp_op
+----------------------------------------------
+
+Design review R14 asks the loop bench's DC gain to agree within 3 dB with the
+end-of-phase DC gain of opamp_op. With the held copies biased to the
+filter's own end-of-phase levels (X within 27 mV of ground, output CM 11 to
+38 mV above VDD/2), the loop bench reads the following on the first-cut
+op-amp, from `signoff sim signoff/atalf.toml loop --corner C` and
+`signoff sim signoff/atalf.toml opamp_op --corner C` (schematic). opamp_op
+covers A1 alone.
+
+.. table::
+
+   =========  ==============  ==============  ================
+   corner     loop A1 (dB)    loop A2 (dB)    opamp_op A1 (dB)
+   =========  ==============  ==============  ================
+   tt         56.8            65.1            61.8
+   slow_cold  63.7            64.0            64.6
+   fast_hot   43.3            43.4            28.1
+   =========  ==============  ==============  ================
+
+The two agree at slow_cold only. At fast_hot the gap is 15 dB although the
+loop bench now sits at the switched CM levels, so those levels are not its
+cause. opamp_op starts from an operating point at full supply, runs four
+cycles on its own network and reads the gain from the small-signal
+parameters of the last time point. A node that has not settled within the
+phase there (the folding node with the sinks in triode, R12) is a likely
+cause, not yet checked. The comparison stays open until opamp_op runs on the
+filter's network in both positions.
