@@ -1,165 +1,410 @@
 ATALF op-amp operating point at the end of an on phase
 * =============================================================================
-* opamp_op.sp : switch overdrive, headroom, gain and currents of A1
+* opamp_op.sp : headroom, gain and switch overdrive of A1 and A2
 * =============================================================================
 
-.include circuits/atalf_amp.spice
+.include circuits/atalf_filter.spice
+
+.param period = 125n
+.param ramp   = 1u
+.param cycles = 14
+.param read_time  = {ramp + cycles * period}
+.csparam read_time = {read_time}
 
 * -----------------------------------------------------------------------------
-* Timing
+* Supply and clocks
 * -----------------------------------------------------------------------------
-* Four ordinary cycles. The run stops 1.5 ns before phi1 falls in the fourth,
-* where the device figures are read; the stretched phases are never reached.
-.param ncyc    = 4
-.param tlong1  = 10u
-.param tlong2  = 10u
-.csparam vdd   = {vdd}
-
-* -----------------------------------------------------------------------------
-* Stimulus cells
-* -----------------------------------------------------------------------------
-* One phase signal: ordinary pulses, then the stretched one, 100 ohm source.
-.subckt phase out vss params: lead=0 long=0 base=0 swing=1
-Vbase  n1  vss  {base}
-Vnorm  n2  n1   PULSE(0 {swing} {lead} 1n 1n 57.5n 125n {ncyc})
-Vlong  n3  n2   PULSE(0 {swing} {long} 1n 1n 248n 10u 1)
-Rsrc   out n3   100
-.ends phase
-
-* RTZ signal from an upstream stage: vdd outside its valid window, 500 ohm.
-* The last ordinary window, or the stretched one, carries the step.
-.subckt rtz out vss params: lead=0 width=57.5n step=0 slead=0 swidth=57.5n
-Vbase  n1  vss  {vdd}
-Vnorm  n2  n1   PULSE(0 {-vdd/2} {lead} 2n 2n {width} 125n {ncyc})
-Vstep  n3  n2   PULSE(0 {slead<0 ? step-vdd/2 : step} {abs(slead)} 2n 2n {swidth} 10u 1)
-Rsrc   out n3   500
-.ends rtz
+* The filter powers up from a supply ramp, as in the whole-filter benches.
+Vdd    vdd   0     PWL(0 0 {ramp} {vdd})
+Vck1   ck1   0     PULSE(0 1 1n 1n 1n 57.5n {period})
+Vck2   ck2   0     PULSE(0 1 63.5n 1n 1n 57.5n {period})
+Bphi1  phi1s 0     V = v(vdd) * v(ck1)
+Bphi2  phi2s 0     V = v(vdd) * v(ck2)
+Rphi1  phi1s phi1  100
+Rphi2  phi2s phi2  100
 
 * -----------------------------------------------------------------------------
-* Supply, bias and clocks
+* Return-to-zero input at zero signal
 * -----------------------------------------------------------------------------
-Vdd    vdd  0  {vdd}
-
-* the IP's own bias, so that the currents follow the corner
-Xbias  vdd  vbp  vbn  vbc  vdd  0  atalf_bias
-.nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45
-
-* raw phases, delayed phases, C_DC plate drives
-Xp1    p1    0  phase lead=1.5n  long={tlong1+0.5n}
-Xp2    p2    0  phase lead=64n   long={tlong2+0.5n}
-Xp1d   p1d   0  phase lead=2.5n  long={tlong1+1.5n}
-Xp1db  p1db  0  phase lead=2.5n  long={tlong1+1.5n} base={vdd} swing={-vdd}
-Xdc1   dc1   0  phase lead=3n    long={tlong1+2n}
-Xdc1b  dc1b  0  phase lead=3n    long={tlong1+2n}   base={vdd} swing={-vdd}
-Xdc2b  dc2b  0  phase lead=65.5n long={tlong2+2n}   base={vdd} swing={-vdd}
+Vrtz   rtz   0     PULSE(0 1 65.5n 2n 2n 57.5n {period})
+Binp   vinps 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm))
+Binn   vinns 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm))
+Rinp   vinps vinp  500
+Rinn   vinns vinn  500
 
 * -----------------------------------------------------------------------------
-* A1 position: lossy integrator, on in phase 1
+* Filter and its neighbours
 * -----------------------------------------------------------------------------
-* the two leaves of atalf_amp on their own supplies, to split the currents
-Xop    x1p x1n o1p o1n cmc p1d p1db vbp vbn vbc vddo 0 atalf_opamp
-Xcm    o1p o1n cmc p1d p1db vbp vddc 0 atalf_cmfb
-Vddo   vddo  0  {vdd}
-Vddc   vddc  0  {vdd}
+Xdut   vinp vinn voutp voutn vcm phi1 phi2 vdd vdd 0 atalf_filter
 
-* input and A2 output stand-ins at zero signal
-Xvinp  vinp  0  rtz lead=65.5n
-Xvinn  vinn  0  rtz lead=65.5n
-Xo2p   o2sp  0  rtz lead=65.5n
-Xo2n   o2sn  0  rtz lead=65.5n
+XCloadp voutp 0 cap_cmim w=25.8u l=25.8u
+XCloadn voutn 0 cap_cmim w=25.8u l=25.8u
+XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 
-XF1P   o1p   x1n   cap_cmim w=36.15u l=36.15u
-XF1N   o1n   x1p   cap_cmim w=36.15u l=36.15u
-XDP    o1p   dp    cap_cmim w=31.2u  l=31.2u
-XDN    o1n   dn    cap_cmim w=31.2u  l=31.2u
-XDDP   dc1   dp    cap_cmim w=22.06u l=22.06u
-XDDN   dc1   dn    cap_cmim w=22.06u l=22.06u
-XSDXP  dp    p1    x1n  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDXN  dn    p1    x1p  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDGP  dp    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSDGN  dn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the C_DC plate latch has no preferred state before the first p1d edge
+.nodeset v(xdut.xnet.hold)=0
 
-XINP   vinp  ip    cap_cmim w=25.82u l=25.82u
-XINN   vinn  in    cap_cmim w=25.82u l=25.82u
-XIDP   dc1b  ip    cap_cmim w=18.26u l=18.26u
-XIDN   dc1b  in    cap_cmim w=18.26u l=18.26u
-XSIXP  ip    p1    x1n  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIXN  in    p1    x1p  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIGP  ip    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSIGN  in    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* C_FB crosses over for negative feedback
-XFBP   o2sp  fp    cap_cmim w=25.82u l=25.82u
-XFBN   o2sn  fn    cap_cmim w=25.82u l=25.82u
-XFDP   dc1b  fp    cap_cmim w=18.26u l=18.26u
-XFDN   dc1b  fn    cap_cmim w=18.26u l=18.26u
-XSFXP  fp    p1    x1p  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFXN  fn    p1    x1n  0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFGP  fp    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSFGN  fn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* C_12 load, A2's virtual ground taken as ground
-X12P   o1p   cp    cap_cmim w=25.82u l=25.82u
-X12N   o1n   cn    cap_cmim w=25.82u l=25.82u
-X1DP   dc2b  cp    cap_cmim w=18.26u l=18.26u
-X1DN   dc2b  cn    cap_cmim w=18.26u l=18.26u
-XS1GP  cp    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1GN  cn    p1    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1XP  cp    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS1XN  cn    p2    0    0  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-XW1P   x1p   0  cparasitic c=20f
-XW1N   x1n   0  cparasitic c=20f
-XW2P   o1p   0  cparasitic c=60f
-XW2N   o1n   0  cparasitic c=60f
-
-.save v(o1p) v(o1n) i(vddo) i(vddc)
+* device quantities read at the end of each on phase
+.save @n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xminn.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xminn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xminn.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xminn.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xmsinkp.nsg13_lv_nmos[vds]
+.save @n.xdut.xa1.xopamp.xmsinkp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa1.xopamp.xmsinkp.nsg13_lv_nmos[gm]
+.save @n.xdut.xa1.xopamp.xmsinkp.nsg13_lv_nmos[gds]
+.save @n.xdut.xa1.xopamp.xmsinkn.nsg13_lv_nmos[vds]
+.save @n.xdut.xa1.xopamp.xmsinkn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa1.xopamp.xmsinkn.nsg13_lv_nmos[gm]
+.save @n.xdut.xa1.xopamp.xmsinkn.nsg13_lv_nmos[gds]
+.save @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[vds]
+.save @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[gm]
+.save @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[gds]
+.save @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[gmb]
+.save @n.xdut.xa1.xopamp.xmcasn.nsg13_lv_nmos[vds]
+.save @n.xdut.xa1.xopamp.xmcasn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa1.xopamp.xmcasn.nsg13_lv_nmos[gm]
+.save @n.xdut.xa1.xopamp.xmcasn.nsg13_lv_nmos[gds]
+.save @n.xdut.xa1.xopamp.xmcasn.nsg13_lv_nmos[gmb]
+.save @n.xdut.xa1.xopamp.xmloadp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xmloadp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xmloadp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xmloadp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xmloadn.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xmloadn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xmloadn.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xmloadn.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xmctrlp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xmctrlp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xmctrlp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xmctrlp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xmctrln.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xmctrln.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xmctrln.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xmctrln.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[vds]
+.save @n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[gm]
+.save @n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[gds]
+.save @n.xdut.xa1.xopamp.xmdrvn.nsg13_lv_nmos[vds]
+.save @n.xdut.xa1.xopamp.xmdrvn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa1.xopamp.xmdrvn.nsg13_lv_nmos[gm]
+.save @n.xdut.xa1.xopamp.xmdrvn.nsg13_lv_nmos[gds]
+.save @n.xdut.xa1.xopamp.xmsrcp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xmsrcp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xmsrcp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xmsrcp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xmsrcn.nsg13_lv_pmos[vds]
+.save @n.xdut.xa1.xopamp.xmsrcn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa1.xopamp.xmsrcn.nsg13_lv_pmos[gm]
+.save @n.xdut.xa1.xopamp.xmsrcn.nsg13_lv_pmos[gds]
+.save @n.xdut.xa1.xopamp.xmtailsw.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa1.xopamp.xmloadswp.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa1.xopamp.xmloadswn.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa1.xopamp.xmsrcswp.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa1.xopamp.xmsrcswn.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa1.xopamp.xmsinkswp.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa1.xopamp.xmsinkswn.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa1.xopamp.xmdrvswp.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa1.xopamp.xmdrvswn.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa1.xcmfb.xmlp.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa1.xcmfb.xmjp.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa1.xcmfb.xmjm.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa1.xcmfb.xmjc.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xminn.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xminn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xminn.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xminn.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xmsinkp.nsg13_lv_nmos[vds]
+.save @n.xdut.xa2.xopamp.xmsinkp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa2.xopamp.xmsinkp.nsg13_lv_nmos[gm]
+.save @n.xdut.xa2.xopamp.xmsinkp.nsg13_lv_nmos[gds]
+.save @n.xdut.xa2.xopamp.xmsinkn.nsg13_lv_nmos[vds]
+.save @n.xdut.xa2.xopamp.xmsinkn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa2.xopamp.xmsinkn.nsg13_lv_nmos[gm]
+.save @n.xdut.xa2.xopamp.xmsinkn.nsg13_lv_nmos[gds]
+.save @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[vds]
+.save @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[gm]
+.save @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[gds]
+.save @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[gmb]
+.save @n.xdut.xa2.xopamp.xmcasn.nsg13_lv_nmos[vds]
+.save @n.xdut.xa2.xopamp.xmcasn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa2.xopamp.xmcasn.nsg13_lv_nmos[gm]
+.save @n.xdut.xa2.xopamp.xmcasn.nsg13_lv_nmos[gds]
+.save @n.xdut.xa2.xopamp.xmcasn.nsg13_lv_nmos[gmb]
+.save @n.xdut.xa2.xopamp.xmloadp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xmloadp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xmloadp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xmloadp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xmloadn.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xmloadn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xmloadn.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xmloadn.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xmctrlp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xmctrlp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xmctrlp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xmctrlp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xmctrln.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xmctrln.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xmctrln.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xmctrln.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[vds]
+.save @n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[gm]
+.save @n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[gds]
+.save @n.xdut.xa2.xopamp.xmdrvn.nsg13_lv_nmos[vds]
+.save @n.xdut.xa2.xopamp.xmdrvn.nsg13_lv_nmos[vdss]
+.save @n.xdut.xa2.xopamp.xmdrvn.nsg13_lv_nmos[gm]
+.save @n.xdut.xa2.xopamp.xmdrvn.nsg13_lv_nmos[gds]
+.save @n.xdut.xa2.xopamp.xmsrcp.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xmsrcp.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xmsrcp.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xmsrcp.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xmsrcn.nsg13_lv_pmos[vds]
+.save @n.xdut.xa2.xopamp.xmsrcn.nsg13_lv_pmos[vdss]
+.save @n.xdut.xa2.xopamp.xmsrcn.nsg13_lv_pmos[gm]
+.save @n.xdut.xa2.xopamp.xmsrcn.nsg13_lv_pmos[gds]
+.save @n.xdut.xa2.xopamp.xmtailsw.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa2.xopamp.xmloadswp.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa2.xopamp.xmloadswn.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa2.xopamp.xmsrcswp.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa2.xopamp.xmsrcswn.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa2.xopamp.xmsinkswp.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa2.xopamp.xmsinkswn.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa2.xopamp.xmdrvswp.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa2.xopamp.xmdrvswn.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa2.xcmfb.xmlp.nsg13_lv_pmos[vgt]
+.save @n.xdut.xa2.xcmfb.xmjp.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa2.xcmfb.xmjm.nsg13_lv_nmos[vgt]
+.save @n.xdut.xa2.xcmfb.xmjc.nsg13_lv_nmos[vgt]
 
 * -----------------------------------------------------------------------------
 * Measurements
 * -----------------------------------------------------------------------------
-* DC gain is worked out from the small-signal parameters of the final time
-* point: gm1 over the first-stage output conductance (loads plus the cascoded
-* folding node) times gm2 over the second-stage output conductance.
+* Each op-amp is read 1.5 ns before its phase ends, in the last period.
+* Headroom is |VDS| - VDSAT of every signal-path device. The DC gain comes
+* from the small-signal parameters there: the pair into the first-stage
+* output (loads against the cascoded folding node), times the second stage.
 .control
-tran 50p 433n
-* switches that conduct in the on phase
-let vov0  = @n.xop.xmts.nsg13_lv_pmos[vgt]
-let vov1  = @n.xop.xm9.nsg13_lv_pmos[vgt]
-let vov2  = @n.xop.xm10.nsg13_lv_pmos[vgt]
-let vov3  = @n.xop.xm15.nsg13_lv_pmos[vgt]
-let vov4  = @n.xop.xm16.nsg13_lv_pmos[vgt]
-let vov5  = @n.xcm.xmlp.nsg13_lv_pmos[vgt]
-let vov6  = @n.xop.xm19.nsg13_lv_nmos[vgt]
-let vov7  = @n.xop.xm20.nsg13_lv_nmos[vgt]
-let vov8  = @n.xcm.xmjp.nsg13_lv_nmos[vgt]
-let vov9  = @n.xcm.xmjm.nsg13_lv_nmos[vgt]
-let vov10 = @n.xcm.xmjc.nsg13_lv_nmos[vgt]
-compose vov values $&vov0 $&vov1 $&vov2 $&vov3 $&vov4 $&vov5 $&vov6 $&vov7 $&vov8 $&vov9 $&vov10
-let sw_vov_min_mv = 1e3*vecmin(vov)
-
-let pair_margin_mv = 1e3*(abs(@n.xop.xm1.nsg13_lv_pmos[vds]) - @n.xop.xm1.nsg13_lv_pmos[vdss])
-let vgs2_mv = 1e3*@n.xop.xm11.nsg13_lv_nmos[vgs]
-
-let gfold = @n.xop.xm1.nsg13_lv_pmos[gds] + @n.xop.xm3.nsg13_lv_nmos[gds]
-let gcasc = @n.xop.xm5.nsg13_lv_nmos[gm] + @n.xop.xm5.nsg13_lv_nmos[gmb]
-let gload = @n.xop.xm7.nsg13_lv_pmos[gds] + @n.xop.xm21.nsg13_lv_pmos[gds]
-let g1    = gload + @n.xop.xm5.nsg13_lv_nmos[gds]*gfold/gcasc
-let g2    = @n.xop.xm11.nsg13_lv_nmos[gds] + @n.xop.xm13.nsg13_lv_pmos[gds]
-let gain  = @n.xop.xm1.nsg13_lv_pmos[gm]/g1*@n.xop.xm11.nsg13_lv_nmos[gm]/g2
-let dc_gain_db = db(gain)
-
-print sw_vov_min_mv pair_margin_mv vgs2_mv dc_gain_db
-
-linearize i(vddo) i(vddc)
-let dt    = time[1] - time[0]
+tran 0.2n $&read_time
 let index = vector(length(time))
-let on    = (index ge floor(423e-9/dt))*(index le floor(433e-9/dt))
-let off   = (index ge floor(360e-9/dt))*(index le floor(370e-9/dt))
-let ion_ua   = -1e6*mean(i(vddo)*on)/mean(on)
-let ioff_ua  = -1e6*mean(i(vddo)*off)/mean(off)
-let cmfb_ua  = -1e6*mean(i(vddc)*on)/mean(on)
-print ion_ua ioff_ua cmfb_ua
+
+* A1
+let at = vecmin((time lt read_time - 125n + 58n)*1e9 + index)
+let margin_inp_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[vdss][$&at]))
+let margin_inn_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xminn.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xminn.nsg13_lv_pmos[vdss][$&at]))
+let margin_sinkp_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmsinkp.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmsinkp.nsg13_lv_nmos[vdss][$&at]))
+let margin_sinkn_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmsinkn.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmsinkn.nsg13_lv_nmos[vdss][$&at]))
+let margin_casp_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[vdss][$&at]))
+let margin_casn_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmcasn.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmcasn.nsg13_lv_nmos[vdss][$&at]))
+let margin_loadp_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmloadp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmloadp.nsg13_lv_pmos[vdss][$&at]))
+let margin_loadn_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmloadn.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmloadn.nsg13_lv_pmos[vdss][$&at]))
+let margin_ctrlp_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmctrlp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmctrlp.nsg13_lv_pmos[vdss][$&at]))
+let margin_ctrln_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmctrln.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmctrln.nsg13_lv_pmos[vdss][$&at]))
+let margin_drvp_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[vdss][$&at]))
+let margin_drvn_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmdrvn.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmdrvn.nsg13_lv_nmos[vdss][$&at]))
+let margin_srcp_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmsrcp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmsrcp.nsg13_lv_pmos[vdss][$&at]))
+let margin_srcn_mv = 1e3*(abs(@n.xdut.xa1.xopamp.xmsrcn.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa1.xopamp.xmsrcn.nsg13_lv_pmos[vdss][$&at]))
+compose headroom values $&margin_inp_mv $&margin_inn_mv $&margin_sinkp_mv $&margin_sinkn_mv $&margin_casp_mv $&margin_casn_mv $&margin_loadp_mv $&margin_loadn_mv $&margin_ctrlp_mv $&margin_ctrln_mv $&margin_drvp_mv $&margin_drvn_mv $&margin_srcp_mv $&margin_srcn_mv
+let headroom_min_mv = vecmin(headroom)
+print margin_inp_mv margin_inn_mv margin_sinkp_mv margin_sinkn_mv margin_casp_mv margin_casn_mv margin_loadp_mv margin_loadn_mv margin_ctrlp_mv margin_ctrln_mv margin_drvp_mv margin_drvn_mv margin_srcp_mv margin_srcn_mv
+print headroom_min_mv
+let distance = abs(margin_inp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: inp
+end
+let distance = abs(margin_inn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: inn
+end
+let distance = abs(margin_sinkp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: sinkp
+end
+let distance = abs(margin_sinkn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: sinkn
+end
+let distance = abs(margin_casp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: casp
+end
+let distance = abs(margin_casn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: casn
+end
+let distance = abs(margin_loadp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: loadp
+end
+let distance = abs(margin_loadn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: loadn
+end
+let distance = abs(margin_ctrlp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: ctrlp
+end
+let distance = abs(margin_ctrln_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: ctrln
+end
+let distance = abs(margin_drvp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: drvp
+end
+let distance = abs(margin_drvn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: drvn
+end
+let distance = abs(margin_srcp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: srcp
+end
+let distance = abs(margin_srcn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A1: srcn
+end
+let gfold = @n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[gds][$&at] + @n.xdut.xa1.xopamp.xmsinkp.nsg13_lv_nmos[gds][$&at]
+let gcasc = @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[gm][$&at] + @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[gmb][$&at]
+let gdown = @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[gds][$&at]*gfold/(gcasc + gfold + @n.xdut.xa1.xopamp.xmcasp.nsg13_lv_nmos[gds][$&at])
+let gup   = @n.xdut.xa1.xopamp.xmloadp.nsg13_lv_pmos[gds][$&at] + @n.xdut.xa1.xopamp.xmctrlp.nsg13_lv_pmos[gds][$&at]
+let first = @n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[gm][$&at]*gcasc/(gcasc + gfold)/(gup + gdown)
+let second = @n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[gm][$&at]/(@n.xdut.xa1.xopamp.xmdrvp.nsg13_lv_nmos[gds][$&at] + @n.xdut.xa1.xopamp.xmsrcp.nsg13_lv_pmos[gds][$&at])
+let dc_gain_db = db(first*second)
+let first_db = db(first)
+let second_db = db(second)
+print dc_gain_db first_db second_db
+let vov0 = @n.xdut.xa1.xopamp.xmtailsw.nsg13_lv_pmos[vgt][$&at]
+let vov1 = @n.xdut.xa1.xopamp.xmloadswp.nsg13_lv_pmos[vgt][$&at]
+let vov2 = @n.xdut.xa1.xopamp.xmloadswn.nsg13_lv_pmos[vgt][$&at]
+let vov3 = @n.xdut.xa1.xopamp.xmsrcswp.nsg13_lv_pmos[vgt][$&at]
+let vov4 = @n.xdut.xa1.xopamp.xmsrcswn.nsg13_lv_pmos[vgt][$&at]
+let vov5 = @n.xdut.xa1.xopamp.xmsinkswp.nsg13_lv_nmos[vgt][$&at]
+let vov6 = @n.xdut.xa1.xopamp.xmsinkswn.nsg13_lv_nmos[vgt][$&at]
+let vov7 = @n.xdut.xa1.xopamp.xmdrvswp.nsg13_lv_nmos[vgt][$&at]
+let vov8 = @n.xdut.xa1.xopamp.xmdrvswn.nsg13_lv_nmos[vgt][$&at]
+let vov9 = @n.xdut.xa1.xcmfb.xmlp.nsg13_lv_pmos[vgt][$&at]
+let vov10 = @n.xdut.xa1.xcmfb.xmjp.nsg13_lv_nmos[vgt][$&at]
+let vov11 = @n.xdut.xa1.xcmfb.xmjm.nsg13_lv_nmos[vgt][$&at]
+let vov12 = @n.xdut.xa1.xcmfb.xmjc.nsg13_lv_nmos[vgt][$&at]
+compose vov values $&vov0 $&vov1 $&vov2 $&vov3 $&vov4 $&vov5 $&vov6 $&vov7 $&vov8 $&vov9 $&vov10 $&vov11 $&vov12
+let sw_vov_min_mv = 1e3*vecmin(vov)
+print sw_vov_min_mv
+
+* A2
+let at = vecmin((time lt read_time - 125n + 120.5n)*1e9 + index)
+let margin_inp_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[vdss][$&at]))
+let margin_inn_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xminn.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xminn.nsg13_lv_pmos[vdss][$&at]))
+let margin_sinkp_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmsinkp.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmsinkp.nsg13_lv_nmos[vdss][$&at]))
+let margin_sinkn_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmsinkn.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmsinkn.nsg13_lv_nmos[vdss][$&at]))
+let margin_casp_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[vdss][$&at]))
+let margin_casn_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmcasn.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmcasn.nsg13_lv_nmos[vdss][$&at]))
+let margin_loadp_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmloadp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmloadp.nsg13_lv_pmos[vdss][$&at]))
+let margin_loadn_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmloadn.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmloadn.nsg13_lv_pmos[vdss][$&at]))
+let margin_ctrlp_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmctrlp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmctrlp.nsg13_lv_pmos[vdss][$&at]))
+let margin_ctrln_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmctrln.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmctrln.nsg13_lv_pmos[vdss][$&at]))
+let margin_drvp_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[vdss][$&at]))
+let margin_drvn_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmdrvn.nsg13_lv_nmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmdrvn.nsg13_lv_nmos[vdss][$&at]))
+let margin_srcp_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmsrcp.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmsrcp.nsg13_lv_pmos[vdss][$&at]))
+let margin_srcn_mv = 1e3*(abs(@n.xdut.xa2.xopamp.xmsrcn.nsg13_lv_pmos[vds][$&at]) - abs(@n.xdut.xa2.xopamp.xmsrcn.nsg13_lv_pmos[vdss][$&at]))
+compose headroom values $&margin_inp_mv $&margin_inn_mv $&margin_sinkp_mv $&margin_sinkn_mv $&margin_casp_mv $&margin_casn_mv $&margin_loadp_mv $&margin_loadn_mv $&margin_ctrlp_mv $&margin_ctrln_mv $&margin_drvp_mv $&margin_drvn_mv $&margin_srcp_mv $&margin_srcn_mv
+let headroom_min_mv = vecmin(headroom)
+print margin_inp_mv margin_inn_mv margin_sinkp_mv margin_sinkn_mv margin_casp_mv margin_casn_mv margin_loadp_mv margin_loadn_mv margin_ctrlp_mv margin_ctrln_mv margin_drvp_mv margin_drvn_mv margin_srcp_mv margin_srcn_mv
+print headroom_min_mv
+let distance = abs(margin_inp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: inp
+end
+let distance = abs(margin_inn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: inn
+end
+let distance = abs(margin_sinkp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: sinkp
+end
+let distance = abs(margin_sinkn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: sinkn
+end
+let distance = abs(margin_casp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: casp
+end
+let distance = abs(margin_casn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: casn
+end
+let distance = abs(margin_loadp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: loadp
+end
+let distance = abs(margin_loadn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: loadn
+end
+let distance = abs(margin_ctrlp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: ctrlp
+end
+let distance = abs(margin_ctrln_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: ctrln
+end
+let distance = abs(margin_drvp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: drvp
+end
+let distance = abs(margin_drvn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: drvn
+end
+let distance = abs(margin_srcp_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: srcp
+end
+let distance = abs(margin_srcn_mv - headroom_min_mv)
+if distance < 0.01
+  echo least headroom in A2: srcn
+end
+let gfold = @n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[gds][$&at] + @n.xdut.xa2.xopamp.xmsinkp.nsg13_lv_nmos[gds][$&at]
+let gcasc = @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[gm][$&at] + @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[gmb][$&at]
+let gdown = @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[gds][$&at]*gfold/(gcasc + gfold + @n.xdut.xa2.xopamp.xmcasp.nsg13_lv_nmos[gds][$&at])
+let gup   = @n.xdut.xa2.xopamp.xmloadp.nsg13_lv_pmos[gds][$&at] + @n.xdut.xa2.xopamp.xmctrlp.nsg13_lv_pmos[gds][$&at]
+let first = @n.xdut.xa2.xopamp.xminp.nsg13_lv_pmos[gm][$&at]*gcasc/(gcasc + gfold)/(gup + gdown)
+let second = @n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[gm][$&at]/(@n.xdut.xa2.xopamp.xmdrvp.nsg13_lv_nmos[gds][$&at] + @n.xdut.xa2.xopamp.xmsrcp.nsg13_lv_pmos[gds][$&at])
+let dc_gain_db = db(first*second)
+let first_db = db(first)
+let second_db = db(second)
+print dc_gain_db first_db second_db
+let vov0 = @n.xdut.xa2.xopamp.xmtailsw.nsg13_lv_pmos[vgt][$&at]
+let vov1 = @n.xdut.xa2.xopamp.xmloadswp.nsg13_lv_pmos[vgt][$&at]
+let vov2 = @n.xdut.xa2.xopamp.xmloadswn.nsg13_lv_pmos[vgt][$&at]
+let vov3 = @n.xdut.xa2.xopamp.xmsrcswp.nsg13_lv_pmos[vgt][$&at]
+let vov4 = @n.xdut.xa2.xopamp.xmsrcswn.nsg13_lv_pmos[vgt][$&at]
+let vov5 = @n.xdut.xa2.xopamp.xmsinkswp.nsg13_lv_nmos[vgt][$&at]
+let vov6 = @n.xdut.xa2.xopamp.xmsinkswn.nsg13_lv_nmos[vgt][$&at]
+let vov7 = @n.xdut.xa2.xopamp.xmdrvswp.nsg13_lv_nmos[vgt][$&at]
+let vov8 = @n.xdut.xa2.xopamp.xmdrvswn.nsg13_lv_nmos[vgt][$&at]
+let vov9 = @n.xdut.xa2.xcmfb.xmlp.nsg13_lv_pmos[vgt][$&at]
+let vov10 = @n.xdut.xa2.xcmfb.xmjp.nsg13_lv_nmos[vgt][$&at]
+let vov11 = @n.xdut.xa2.xcmfb.xmjm.nsg13_lv_nmos[vgt][$&at]
+let vov12 = @n.xdut.xa2.xcmfb.xmjc.nsg13_lv_nmos[vgt][$&at]
+compose vov values $&vov0 $&vov1 $&vov2 $&vov3 $&vov4 $&vov5 $&vov6 $&vov7 $&vov8 $&vov9 $&vov10 $&vov11 $&vov12
+let sw_vov_min_mv = 1e3*vecmin(vov)
+print sw_vov_min_mv
+
 .endc
 
 .end

@@ -10,77 +10,115 @@
 * Every switch below follows onb about 0.7 ns late. The CMFB samples the
 * outputs on on and onb directly, so they must not move while its switches
 * change.
-XRD   onb   delay vss   rppd w=0.5u l=38u b=0 $ about 20 kOhm
-XCD   delay vss   cap_cmim w=5.8u l=5.8u     $ 50 fF, 1 ns with XRD
-XMI1  onlate  delay vdd  vdd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMI2  onlate  delay vss  vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI3  onblate onlate vdd vdd   sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives about 130 fF of switch gates
-XMI4  onblate onlate vss vss   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRD      onb      delay    vss           rppd w=0.5u l=38u b=0 $ about 20 kOhm
+XCD      delay    vss      cap_cmim w=5.8u l=5.8u              $ 50 fF, 1 ns with XRD
+XMI1     onlate   delay    vdd      vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI2     onlate   delay    vss      vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI3     onblate  onlate   vdd      vdd  sg13_lv_pmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives about 150 fF of switch gates
+XMI4     onblate  onlate   vss      vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMI5     onlate2  onblate  vdd      vdd  sg13_lv_pmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the ground switches
+XMI6     onlate2  onblate  vss      vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * -----------------------------------------------------------------------------
 * Input pair and tail
 * -----------------------------------------------------------------------------
-XMTS  tsw   onblate vdd  vdd   sg13_lv_pmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 50 uA at under 20 mV
-XMT   tail  vbp   tsw   vdd   sg13_lv_pmos w=10u l=1u    ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 x 10 uA reference
-XM1   foldp inp   tail  tail  sg13_lv_pmos w=32u l=0.5u  ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ weak inversion, VSG 0.5 V at slow_cold
-XM2   foldn inn   tail  tail  sg13_lv_pmos w=32u l=0.5u  ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches XM1
+* The pair's well sits at VDD. The body effect lifts the tail by about 0.1 V
+* at fast_hot, which leaves the folding node room above the sinks.
+XMTAILSW tailsw   onblate  vdd      vdd  sg13_lv_pmos w=16u  l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 120 uA at under 15 mV
+XMTAIL   tail     vbp      tailsw   vdd  sg13_lv_pmos w=60u  l=2u    ng=15 as=12p ad=12p ps=70u pd=70u $ 15 units of 4u/2u
+* The tail is held at ground while off, so the pair cannot charge the folding
+* node from it. The folding node then keeps its on-phase level, and the
+* cascodes conduct as soon as the pair does at turn-on.
+XMTAILGND tail    onblate  vss      vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMINP    foldp    inp      tail     vdd  sg13_lv_pmos w=64u  l=0.5u  ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ weak inversion, area for 1/f noise
+XMINN    foldn    inn      tail     vdd  sg13_lv_pmos w=64u  l=0.5u  ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * -----------------------------------------------------------------------------
 * Folding sinks and cascodes
 * -----------------------------------------------------------------------------
-XM3   foldp vbn   vss   vss   sg13_lv_nmos w=4.5u l=1u as=1.53p ad=1.53p ps=9.68u pd=9.68u $ 25 uA pair plus 20 uA fold
-XM4   foldn vbn   vss   vss   sg13_lv_nmos w=4.5u l=1u as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XM5   firstp vbc  foldp vss   sg13_lv_nmos w=2.5u l=1u  as=0.85p ad=0.85p ps=5.68u pd=5.68u $ folding node near 0.2 V, pair out of triode
-XM6   firstn vbc  foldn vss   sg13_lv_nmos w=2.5u l=1u  as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* The sinks mirror a local diode at 6 uA a square, below the reference's
+* density, which keeps the folding node low at fast_hot. A lower VDSAT would
+* raise their gm and put n_f over 2.
+XMSINKSRC vbnloc  vbp      vdd      vdd  sg13_lv_pmos w=4u   l=2u    as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one tail unit, so sinks follow the pair
+XMSINKREF vbnloc  vbnloc   sinkref  vss  sg13_lv_nmos w=4.6u l=1.4u    as=1.564p ad=1.564p ps=9.88u pd=9.88u $ 3 uA a square
+XMSINKREFSW sinkref vdd    vss      vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the sink switch at its density
+* The sinks' gates kick the diode node when their switches close, so it is
+* bypassed to keep the sinks at full current from the first ns.
+XCSINK   vbnloc   vss      cap_cmim w=25.8u l=25.8u            $ 1 pF
+XMSINKP  foldp    vbnloc   sinkp    vss  sg13_lv_nmos w=39.1u l=1.4u ng=8 as=8.895p ad=7.429p ps=52.52u pd=42.14u $ 8.5 units, 1 above the pair
+XMSINKN  foldn    vbnloc   sinkn    vss  sg13_lv_nmos w=39.1u l=1.4u ng=8 as=8.895p ad=7.429p ps=52.52u pd=42.14u
+XMSINKSWP sinkp   onlate2  vss      vss  sg13_lv_nmos w=14u  l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XMSINKSWN sinkn   onlate2  vss      vss  sg13_lv_nmos w=14u  l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XMCASP   firstp   casc     foldp    vss  sg13_lv_nmos w=15u  l=0.5u  ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u $ weak inversion, small VDSAT and gate area
+XMCASN   firstn   casc     foldn    vss  sg13_lv_nmos w=15u  l=0.5u  ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+
+* -----------------------------------------------------------------------------
+* Cascode gate replica
+* -----------------------------------------------------------------------------
+* A sink and cascode replica at a fifteenth of the current. The replica sink
+* has more width than its current needs, so it runs in triode at a fraction
+* of its VDSAT, and the narrow replica cascode adds the rest. The folding node
+* then sits about 80 mV above the sinks' VDSAT. The branch stays on while the
+* op-amp is off, so casc needs no time at turn-on.
+XMREPSRC casc     vbp      vdd      vdd  sg13_lv_pmos w=1u   l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 uA
+XMREPCAS casc     casc     repfold  vss  sg13_lv_nmos w=0.35u l=0.5u    as=0.119p ad=0.119p ps=1.38u pd=1.38u $ 20 times the cascode's density
+XMREPSNK repfold  vbnloc   repsink  vss  sg13_lv_nmos w=6.4u l=1.4u    as=2.176p ad=2.176p ps=13.48u pd=13.48u $ saturates at 6 uA, so triode at 5 uA
+XMREPSW  repsink  vdd      vss      vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the sink switch at its current
+XCCASC   casc     vss      cap_cmim w=18.3u l=18.3u            $ 0.5 pF against the cascodes' kick
 
 * -----------------------------------------------------------------------------
 * First-stage loads
 * -----------------------------------------------------------------------------
-XM7   firstp vbp  loadp vdd   sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fixed 10 uA halves the CM gain
-XM8   firstn vbp  loadn vdd   sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM21  firstp cmc  loadp vdd   sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 10 uA, gate from the CMFB
-XM22  firstn cmc  loadn vdd   sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM9   loadp onblate vdd  vdd   sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off with the tail
-XM10  loadn onblate vdd  vdd   sg13_lv_pmos w=2u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLOADP  firstp   vbp      loadp    vdd  sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half a unit in strong inversion
+XMLOADN  firstn   vbp      loadn    vdd  sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCTRLP  firstp   cmc      loadp    vdd  sg13_lv_pmos w=24u  l=0.5u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ the rest of the fold current, wide for the CM loop's gm
+XMCTRLN  firstn   cmc      loadn    vdd  sg13_lv_pmos w=24u  l=0.5u  ng=2    as=8.16p ad=4.56p ps=49.36u pd=24.76u
+XMLOADSWP loadp   onblate  vdd      vdd  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLOADSWN loadn   onblate  vdd      vdd  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * -----------------------------------------------------------------------------
 * Second stage
 * -----------------------------------------------------------------------------
-XM11  outp  firstp vss  vss   sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ VGS above the cascode's need at fast_hot
-XM12  outn  firstn vss  vss   sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM13  outp  vbp   srcp  vdd   sg13_lv_pmos w=34u l=1u    ng=4 as=9.01p ad=6.46p ps=53.12u pd=35.52u $ 17 x 10 uA reference
-XM14  outn  vbp   srcn  vdd   sg13_lv_pmos w=34u l=1u    ng=4 as=9.01p ad=6.46p ps=53.12u pd=35.52u
-XM15  srcp  onblate vdd  vdd   sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ keeps the vbp gate charged while off
-XM16  srcn  onblate vdd  vdd   sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMDRVP   outp     firstp   drivep   vss  sg13_lv_nmos w=5u   l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ VGS above fold and cascode at fast_hot
+XMDRVN   outn     firstn   driven   vss  sg13_lv_nmos w=5u   l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMDRVSWP drivep   onlate2  vss      vss  sg13_lv_nmos w=24u  l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMDRVSWN driven   onlate2  vss      vss  sg13_lv_nmos w=24u  l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMSRCP   outp     vbp      srcp     vdd  sg13_lv_pmos w=38u  l=1u    ng=4 as=10.07p ad=7.22p ps=59.12u pd=39.52u $ 19 x the reference
+XMSRCN   outn     vbp      srcn     vdd  sg13_lv_pmos w=38u  l=1u    ng=4 as=10.07p ad=7.22p ps=59.12u pd=39.52u
+XMSRCSWP srcp     onblate  vdd      vdd  sg13_lv_pmos w=20u  l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ keeps the vbp gate charged while off
+XMSRCSWN srcn     onblate  vdd      vdd  sg13_lv_pmos w=20u  l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
 * The CMFB takes the output level at turn-on as its VDD reference, so the
 * pull-ups must hold VDD against the kick the X switches give through C_F.
-XM17  outp  pullup vdd  vdd   sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ low on-resistance
-XM18  outn  pullup vdd  vdd   sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMPULLP  outp     pullup   vdd      vdd  sg13_lv_pmos w=32u  l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ low on-resistance
+XMPULLN  outn     pullup   vdd      vdd  sg13_lv_pmos w=32u  l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * Skewed inverter: releases the pull-ups at once at turn-on, but pulls them in
 * about 1 ns late at turn-off, after the second stage has let go.
-XM23  pullup onblate vdd  vdd   sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM24  pullup onblate vss  vss   sg13_lv_nmos w=0.3u l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak on purpose
+XMPULLI1 pullup   onblate  vdd      vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPULLI2 pullup   onblate  vss      vss  sg13_lv_nmos w=0.3u l=1u    as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak on purpose
 
 * -----------------------------------------------------------------------------
 * Compensation
 * -----------------------------------------------------------------------------
-XCCP  outp  ccp   cap_cmim w=18u l=18u          $ 0.49 pF, GBW about 110 MHz
-XCCN  outn  ccn   cap_cmim w=18u l=18u
-XRZP  ccp   czp   vss   rppd w=1u l=0.5u b=0   $ kept small, a larger zero resistor rings near 250 MHz
-XRZN  ccn   czn   vss   rppd w=1u l=0.5u b=0
-XM19  foldp onlate czp   vss   sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ opens while off, so C_c keeps its charge
-XM20  foldn onlate czn   vss   sg13_lv_nmos w=8u  l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* No switch: V1 floats while off and follows the output to VDD through C_c.
+XCCP     millerp  outp     cap_cmim w=28.3u l=28.3u            $ 1.2 pF
+XCCN     millern  outn     cap_cmim w=28.3u l=28.3u
+XRZP     millerp  firstp   vss           rppd w=1u l=3.6u b=0  $ about 1 kOhm, zero near the output pole
+XRZN     millern  firstn   vss           rppd w=1u l=3.6u b=0
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-XW1   tail   vss  cparasitic c=10f
-XW2   foldp  vss  cparasitic c=8f
-XW3   foldn  vss  cparasitic c=8f
-XW4   firstp vss  cparasitic c=8f
-XW5   firstn vss  cparasitic c=8f
-XW6   outp   vss  cparasitic c=15f
-XW7   outn   vss  cparasitic c=15f
+XW1      tail     vss      cparasitic c=10f
+XW2      foldp    vss      cparasitic c=8f
+XW3      foldn    vss      cparasitic c=8f
+XW4      firstp   vss      cparasitic c=8f
+XW5      firstn   vss      cparasitic c=8f
+XW6      outp     vss      cparasitic c=15f
+XW7      outn     vss      cparasitic c=15f
+XW8      millerp  vss      cparasitic c=5f
+XW9      millern  vss      cparasitic c=5f
+XW10     casc     vss      cparasitic c=10f
 
 .ends atalf_opamp

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
@@ -18,7 +17,17 @@ RATE = 8e6
 BAND = (1e3, 500e3)
 NEXT_STAGE = 1.0e-12
 WIRE = 40e-15
-CMIM_AREA = 1.5e-3   # F/m2 at typical; the corner scales every cap_cmim itself
+CMIM_AREA = 1.5e-3   # F/m2 at typical
+SUM_TOLERANCE = 0.02
+
+# op-amp devices by role, as named in atalf_opamp
+GROUPS = {
+    "pair": ("xminp", "xminn"),
+    "sinks": ("xmsinkp", "xmsinkn", "xmsinkswp", "xmsinkswn", "xmsinkref", "xmsinkrefsw", "xmsinksrc"),
+    "cascodes": ("xmcasp", "xmcasn", "xmrepsrc", "xmrepcas", "xmrepsnk", "xmrepsw"),
+    "loads": ("xmloadp", "xmloadn", "xmctrlp", "xmctrln", "xmloadswp", "xmloadswn"),
+}
+FLICKER = re.compile(r"(_flicker|_1overf| 1/f noise)$")
 
 
 # -----------------------------------------------------------------------------
@@ -35,15 +44,18 @@ def position_caps(caps, position):
         feedback = caps["c_f1"] + caps["c_d"]
         inputs = caps["c_in"] + caps["c_fb"] + caps["c_dc_x1"]
         load = caps["c_12"] + WIRE
-    else:
+    elif position == "a2":
         feedback = caps["c_f2"]
         inputs = caps["c_12"] + caps["c_dc_x2"]
         load = caps["c_fb"] + NEXT_STAGE + WIRE
+    else:
+        raise MeasureError(f"unknown op-amp position {position!r}")
     return feedback, inputs, load
 
 
-def noise_deck(header, netlist, caps, position):
-    feedback, inputs, load = position_caps(caps, position)
+def noise_deck(header, netlist, typical_caps, position, data):
+    """The capacitors are drawn at their typical size, since the kit's cap corner scales them."""
+    feedback, inputs, load = position_caps(typical_caps, position)
     lines = [
         f"ATALF noise: {position} op-amp in its on-state loop",
         f".include {header}",
@@ -61,22 +73,27 @@ def noise_deck(header, netlist, caps, position):
         "Vsrc src 0 dc 0 ac 1",
         # The x nodes and the CMFB integrator have no DC path in the on phase.
         # Ideal sources behind 1 GH inductors set the operating point (x at
-        # the output less VDD/2, output CM at VDD/2) and are open circuits
-        # above 1 kHz, where the noise is read.
-        "Bshp shp 0 V = v(outp) - {vdd} / 2",
-        "Bshn shn 0 V = v(outn) - {vdd} / 2",
+        # ground in common mode, output CM at VDD/2) and are open circuits
+        # above 1 kHz, where the noise is read. The x servo takes the
+        # differential output only: a common-mode path there latches.
+        "Bshp shp 0 V = (v(outp) - v(outn)) / 2",
+        "Bshn shn 0 V = (v(outn) - v(outp)) / 2",
         "Lshp shp xn 1e9",
         "Lshn shn xp 1e9",
         "Bcmc cmcd 0 V = {vdd} / 2 * (1 - tanh(50 * ((v(outp) + v(outn)) / 2 - {vdd} / 2)))",
         "Lcmc cmcd cmc 1e9",
-        # the operating point has no start-up kick, so start the bias conducting
-        ".nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45",
+        # rshunt lets the operating point converge at slow_cold
+        ".option rshunt=1e12",
+        ".nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45 v(outp)={vdd / 2} v(outn)={vdd / 2}",
         ".control",
         "op",
-        "print v(outp) v(outn) v(xp) v(xn) v(cmc) v(vbp) v(vbn) v(vbc)",
-        "noise v(outp,outn) Vsrc dec 20 1k 1g",
-        "setplot noise2",
-        "print onoise_total",
+        "print v(outp) v(outn) v(xp) v(xn) v(cmc) v(vbp) v(vbn)",
+        "noise v(outp,outn) Vsrc dec 20 1k 1g 1",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"wrdata {data} all",
         ".endc",
         ".end",
     ]
@@ -90,14 +107,72 @@ def parse_value(log, name):
     return float(match[-1])
 
 
-def opamp_noise(header, netlist, caps, position, folder):
+def read_spectra(path):
+    """Noise densities (V/rtHz) from wrdata: frequency, total and each component.
+
+    Some component names hold spaces (rppd's "body 1/f noise"), so a header
+    word that does not start a vector name belongs to the name before it.
+    Components are keyed by column, since a few names repeat.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"no noise file {path}")
+    with open(path) as handle:
+        words = handle.readline().split()
+        names = []
+        for word in words:
+            if word.startswith(("onoise_", "inoise_", "frequency")) or not names:
+                names.append(word)
+            else:
+                names[-1] += " " + word
+        try:
+            data = np.array([[float(field) for field in line.split()] for line in handle if line.strip()])
+        except ValueError:
+            raise MeasureError(f"{path}: a value is not a number")
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape} values for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise MeasureError(f"{path}: no frequency or onoise_spectrum column")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequency does not rise")
+    total = data[:, names.index("onoise_spectrum")]
+    device = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name for name in device
+              if any(other.startswith((name + "_", name + " ")) for other in device)}
+    components = [(name, data[:, index]) for index, name in enumerate(names)
+                  if name in device and name not in totals]
+    return frequency, total, components
+
+
+def split_spectra(frequency, total, components, tolerance=SUM_TOLERANCE):
+    """Output variance density (V^2/Hz): the white part, the 1/f part and each role's share."""
+    squares = np.sum([value ** 2 for _, value in components], axis=0)
+    if np.any(np.abs(squares / total ** 2 - 1) > tolerance):
+        raise MeasureError("the noise components do not add up to the total")
+    flicker = np.sum([value ** 2 for name, value in components if FLICKER.search(name)], axis=0)
+    groups = {}
+    for group, devices in GROUPS.items():
+        members = [value ** 2 for name, value in components
+                   if re.search(r"\.xop\.(" + "|".join(devices) + r")\.", name)]
+        if not members:
+            raise MeasureError(f"no noise component of the op-amp's {group}")
+        groups[group] = np.sum(members, axis=0)
+    return total ** 2 - flicker, flicker, groups
+
+
+def opamp_noise(header, netlist, typical_caps, position, folder):
     deck = os.path.join(folder, f"noise_{position}.sp")
+    data = f"noise_{position}.dat"
+    if os.path.exists(os.path.join(folder, data)):
+        os.remove(os.path.join(folder, data))
     with open(deck, "w") as handle:
-        handle.write(noise_deck(header, netlist, caps, position))
+        handle.write(noise_deck(header, netlist, typical_caps, position, data))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"noise_{position}.log"), "w") as handle:
         handle.write(log)
@@ -107,7 +182,15 @@ def opamp_noise(header, netlist, caps, position, folder):
     supply = float(os.environ["SIGNOFF_VDD"])
     if any(abs(value - supply / 2) > 0.05 for value in outputs):
         raise MeasureError(f"{position}: operating point off, outputs at {outputs}")
-    return parse_value(log, "onoise_total") ** 2
+    frequency, total, components = read_spectra(os.path.join(folder, data))
+    white, flicker, groups = split_spectra(frequency, total, components)
+    return {
+        "frequency": frequency,
+        "white": np.trapezoid(white, frequency),
+        "flicker": flicker,
+        "total": np.trapezoid(total ** 2, frequency),
+        "groups": {name: np.trapezoid(value, frequency) for name, value in groups.items()},
+    }
 
 
 def spiceinit():
@@ -127,29 +210,43 @@ def feedback_factors(caps):
     return a / (a + c_x1), caps["c_f2"] / (caps["c_f2"] + c_x2)
 
 
-def output_noise(caps, kelvin, opamp_variance, rate=RATE, band=BAND):
+def in_band(frequency, density, band_frequency):
+    """Interpolate a density onto the band, linear in log-log."""
+    if band_frequency[0] < frequency[0] or band_frequency[-1] > frequency[-1]:
+        raise MeasureError("the noise analysis does not cover the band")
+    if np.any(density <= 0):
+        raise MeasureError("a 1/f density is not positive")
+    return np.exp(np.interp(np.log(band_frequency), np.log(frequency), np.log(density)))
+
+
+def output_noise(caps, kelvin, opamp_white, opamp_flicker=None, rate=RATE, band=BAND):
     """Differential output noise in V^2 over the band, by source.
 
     A sampled white noise of variance s^2 has the density s^2 / (rate / 2).
     The kT/C charges of the two sides are independent, so the differential
-    output gets twice one side's power. The op-amp figures are differential
-    output variances of the closed loop, referred to the op-amp input through
-    its feedback factor.
+    output gets twice one side's power. The op-amp's white figures are the
+    differential output variances of its closed loop, and its 1/f parts are
+    the output densities (frequency, V^2/Hz) of the same loop. The 1/f noise
+    is not spread by the sampling, so it is weighted at its own frequency.
+    Both are referred to the op-amp input through the feedback factor.
     """
     responses = transfer.impulse_responses(caps)
-    beta1, beta2 = feedback_factors(caps)
-    variance = {
-        "q1": 2 * charge_variance(caps["switched_x1"], kelvin),
-        "q2": 2 * charge_variance(caps["switched_x2"], kelvin),
-        "v1": opamp_variance["a1"] * beta1 ** 2,
-        "v2": opamp_variance["a2"] * beta2 ** 2,
-    }
+    beta = dict(zip(("a1", "a2"), feedback_factors(caps)))
     frequency = np.linspace(band[0], band[1], 2001)
-    power = {}
-    for source, value in variance.items():
-        weight = np.abs(transfer.gain(responses[source], frequency, rate)) ** 2
-        power[source] = value / (rate / 2) * np.trapezoid(weight, frequency)
-    return {"ktc": power["q1"] + power["q2"], "opamp": power["v1"] + power["v2"]}
+    weight = {source: np.abs(transfer.gain(responses[source], frequency, rate)) ** 2
+              for source in ("q1", "q2", "v1", "v2")}
+    power = {
+        "q1": 2 * charge_variance(caps["switched_x1"], kelvin) / (rate / 2) * np.trapezoid(weight["q1"], frequency),
+        "q2": 2 * charge_variance(caps["switched_x2"], kelvin) / (rate / 2) * np.trapezoid(weight["q2"], frequency),
+    }
+    for position, source in (("a1", "v1"), ("a2", "v2")):
+        density = opamp_white[position] * beta[position] ** 2 / (rate / 2) * np.ones_like(frequency)
+        if opamp_flicker is not None:
+            flicker_frequency, flicker_density = opamp_flicker[position]
+            density = density + in_band(flicker_frequency, flicker_density, frequency) * beta[position] ** 2
+        power[source] = np.trapezoid(density * weight[source], frequency)
+    return {"ktc": power["q1"] + power["q2"], "opamp": power["v1"] + power["v2"],
+            "a1": power["v1"], "a2": power["v2"]}
 
 
 # -----------------------------------------------------------------------------
@@ -162,19 +259,29 @@ def main():
             raise MeasureError(f"{name} is not set")
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        caps = network_capacitors(handle.read(), os.environ["SIGNOFF_CAP"])
+        text = handle.read()
+    caps = network_capacitors(text, os.environ["SIGNOFF_CAP"])
+    typical_caps = network_capacitors(text, "typ")
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    variance = {position: opamp_noise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      caps, position, folder) for position in ("a1", "a2")}
-    parts = output_noise(caps, kelvin, variance)
+    opamp = {position: opamp_noise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                   typical_caps, position, folder) for position in ("a1", "a2")}
+    parts = output_noise(caps, kelvin, {position: result["white"] for position, result in opamp.items()},
+                         {position: (result["frequency"], result["flicker"])
+                          for position, result in opamp.items()})
+    flicker_free = output_noise(caps, kelvin, {position: result["white"] for position, result in opamp.items()})
     total = parts["ktc"] + parts["opamp"]
-    report([
+    figures = [
         ("out_uvrms", math.sqrt(total) * 1e6),
         ("ktc_uvrms", math.sqrt(parts["ktc"]) * 1e6),
         ("opamp_uvrms", math.sqrt(parts["opamp"]) * 1e6),
-        ("opamp_a1_sampled_uvrms", math.sqrt(variance["a1"]) * 1e6),
-        ("opamp_a2_sampled_uvrms", math.sqrt(variance["a2"]) * 1e6),
-    ])
+        ("opamp_flicker_uvrms", math.sqrt(max(parts["opamp"] - flicker_free["opamp"], 0.0)) * 1e6),
+    ]
+    for position, result in opamp.items():
+        figures.append((f"opamp_{position}_uvrms", math.sqrt(parts[position]) * 1e6))
+        figures.append((f"opamp_{position}_sampled_uvrms", math.sqrt(result["white"]) * 1e6))
+        for group, variance in result["groups"].items():
+            figures.append((f"{position}_{group}_share_pct", 100 * variance / result["total"]))
+    report(figures)
 
 
 if __name__ == "__main__":

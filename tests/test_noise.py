@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from measure import transfer
-from measure.noise import feedback_factors, output_noise
+from measure.noise import (feedback_factors, in_band, output_noise, position_caps, read_spectra,
+                           split_spectra)
 from measure.noise_ktc import BOLTZMANN, charge_variance, network_capacitors
 from measure.wave import MeasureError
 
@@ -117,3 +118,86 @@ def test_feedback_factors_of_the_first_cut():
     beta1, beta2 = feedback_factors(FIRST_CUT)
     assert beta1 == pytest.approx(3.42 / (3.42 + 3.73), rel=1e-6)
     assert beta2 == pytest.approx(2.5 / 4.0, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Op-amp term
+# -----------------------------------------------------------------------------
+def test_opamp_input_noise_gains_at_dc():
+    responses = transfer.impulse_responses(FIRST_CUT)
+    c_x1, c_x2 = transfer.x_side(FIRST_CUT)
+    v1 = transfer.gain(responses["v1"], 0.0, RATE)[0].real
+    v2 = transfer.gain(responses["v2"], 0.0, RATE)[0].real
+    assert v1 == pytest.approx((FIRST_CUT["c_d"] + c_x1) / FIRST_CUT["c_fb"], rel=1e-6)
+    assert v2 == pytest.approx(FIRST_CUT["c_d"] * c_x2 / (FIRST_CUT["c_12"] * FIRST_CUT["c_fb"]), rel=1e-6)
+
+
+@pytest.mark.parametrize("position", ["a1", "a2"])
+def test_opamp_white_and_flicker_near_dc(position):
+    # a 1 kHz band at the bottom, where the response is its DC gain
+    band = (1e3, 2e3)
+    c_x1, c_x2 = transfer.x_side(FIRST_CUT)
+    dc = {"a1": (FIRST_CUT["c_d"] + c_x1) / FIRST_CUT["c_fb"],
+          "a2": FIRST_CUT["c_d"] * c_x2 / (FIRST_CUT["c_12"] * FIRST_CUT["c_fb"])}[position]
+    beta = dict(zip(("a1", "a2"), feedback_factors(FIRST_CUT)))[position]
+    other = "a2" if position == "a1" else "a1"
+    white = output_noise(FIRST_CUT, 300.0, {position: 1e-8, other: 0.0}, band=band)[position]
+    assert white == pytest.approx(1e-8 * beta ** 2 / (RATE / 2) * dc ** 2 * 1e3, rel=1e-2)
+    frequency = np.array([1e2, 1e4])
+    flicker = {position: (frequency, np.full(2, 1e-14)), other: (frequency, np.full(2, 1e-30))}
+    both = output_noise(FIRST_CUT, 300.0, {"a1": 0.0, "a2": 0.0}, flicker, band=band)[position]
+    assert both == pytest.approx(1e-14 * beta ** 2 * dc ** 2 * 1e3, rel=1e-2)
+
+
+def test_flicker_is_interpolated_in_log_log():
+    frequency = np.array([1e3, 1e5])
+    assert in_band(frequency, 1e-10 / frequency, np.array([1e4]))[0] == pytest.approx(1e-14, rel=1e-9)
+    with pytest.raises(MeasureError):
+        in_band(frequency, 1e-10 / frequency, np.array([1e2, 1e4]))
+    with pytest.raises(MeasureError):
+        in_band(frequency, np.array([1e-14, 0.0]), np.array([1e4]))
+
+
+def test_unknown_position_fails():
+    with pytest.raises(MeasureError):
+        position_caps(FIRST_CUT, "a3")
+
+
+# -----------------------------------------------------------------------------
+# .noise components
+# -----------------------------------------------------------------------------
+def test_components_of_the_spectra_file():
+    frequency, total, components = read_spectra(os.path.join(CASES, "noise_spectra.dat"))
+    assert list(frequency) == [1e3, 1e4, 1e5, 1e6]
+    names = [name for name, _ in components]
+    # both flicker columns of the pair are kept, the device totals are not
+    assert names.count("onoise_n.xop.xminp.nsg13_lv_pmos_flicker") == 2
+    assert "onoise_n.xop.xminp.nsg13_lv_pmos" not in names
+    assert "onoise_n.xop.xrzp.nr1_body 1/f noise" in names
+    white, flicker, groups = split_spectra(frequency, total, components)
+    root = 1e3 / frequency
+    assert flicker == pytest.approx((4e-16 + 1e-16 + 2.5e-17) * root, rel=1e-6)
+    assert white == pytest.approx(np.full(4, 9e-16 + 4e-16 + 1e-18 + 1e-16 + 1.6e-17), rel=1e-6)
+    assert groups["pair"] == pytest.approx(5e-16 * root + 9e-16, rel=1e-6)
+    assert groups["sinks"] == pytest.approx(np.full(4, 4e-16), rel=1e-6)
+    assert groups["cascodes"] == pytest.approx(np.full(4, 1e-18), rel=1e-6)
+    assert groups["loads"] == pytest.approx(np.full(4, 1e-16), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["noise_spectra_short_row.dat", "noise_spectra_nan.dat", "no_such_file.dat"])
+def test_garbled_spectra_fail(case):
+    with pytest.raises(MeasureError):
+        read_spectra(os.path.join(CASES, case))
+
+
+def test_components_that_miss_the_total_fail():
+    frequency, total, components = read_spectra(os.path.join(CASES, "noise_spectra_unbalanced.dat"))
+    with pytest.raises(MeasureError):
+        split_spectra(frequency, total, components)
+
+
+def test_missing_group_fails():
+    frequency, total, components = read_spectra(os.path.join(CASES, "noise_spectra.dat"))
+    renamed = [(name.replace("xmsinkp", "xmother"), value) for name, value in components]
+    with pytest.raises(MeasureError):
+        split_spectra(frequency, total, renamed)
