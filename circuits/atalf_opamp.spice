@@ -24,7 +24,7 @@ XMI6     onlate2  onblate  vss      vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad
 * -----------------------------------------------------------------------------
 * The pair's well sits at VDD. The body effect lifts the tail by about 0.1 V
 * at fast_hot, which leaves the folding node room above the sinks.
-XMTAILSW tailsw   onblate  vdd      vdd  sg13_lv_pmos w=16u  l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 120 uA at under 15 mV
+XMTAILSW tailsw   onblate  vdd      vdd  sg13_lv_pmos w=16u  l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 130 uA at under 15 mV
 XMTAIL   tail     vbp      tailsw   vdd  sg13_lv_pmos w=60u  l=2u    ng=15 as=12p ad=12p ps=70u pd=70u $ 15 units of 4u/2u
 * The tail is held at ground while off, so the pair cannot charge the folding
 * node from it. The folding node then keeps its on-phase level, and the
@@ -36,33 +36,33 @@ XMINN    foldn    inn      tail     vdd  sg13_lv_pmos w=64u  l=0.5u  ng=8 as=14.
 * -----------------------------------------------------------------------------
 * Folding sinks and cascodes
 * -----------------------------------------------------------------------------
-* The sinks mirror a local diode at 6 uA a square, below the reference's
-* density, which keeps the folding node low at fast_hot. A lower VDSAT would
-* raise their gm and put n_f over 2.
-XMSINKSRC vbnloc  vbp      vdd      vdd  sg13_lv_pmos w=4u   l=2u    as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one tail unit, so sinks follow the pair
-XMSINKREF vbnloc  vbnloc   sinkref  vss  sg13_lv_nmos w=4.6u l=1.4u    as=1.564p ad=1.564p ps=9.88u pd=9.88u $ 3 uA a square
-XMSINKREFSW sinkref vdd    vss      vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the sink switch at its density
-* The sinks' gates kick the diode node when their switches close, so it is
-* bypassed to keep the sinks at full current from the first ns.
-XCSINK   vbnloc   vss      cap_cmim w=25.8u l=25.8u            $ 1 pF
-XMSINKP  foldp    vbnloc   sinkp    vss  sg13_lv_nmos w=39.1u l=1.4u ng=8 as=8.895p ad=7.429p ps=52.52u pd=42.14u $ 8.5 units, 1 above the pair
-XMSINKN  foldn    vbnloc   sinkn    vss  sg13_lv_nmos w=39.1u l=1.4u ng=8 as=8.895p ad=7.429p ps=52.52u pd=42.14u
+* The sinks mirror a local diode at about 3 uA a square, below the
+* reference's density, which keeps the folding node low at fast_hot. A lower
+* VDSAT would raise their gm and n_f further. The diode is fed from two tail
+* units and sits under a cascode, so the fold current of 2 units tracks the
+* pair over the corners. Its fingers match the sinks' fingers.
+XMSINKSRC vbnloc  vbp      vdd      vdd  sg13_lv_pmos w=8u   l=2u    ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ two tail units
+XMSINKTOP vbnloc  casc     sinkrefd vss  sg13_lv_nmos w=27u  l=0.5u  ng=3 as=6.48p ad=6.48p ps=37.44u pd=37.44u $ the diode then sits at the sinks' VDS
+XMSINKREF sinkrefd vbnloc  sinkref  vss  sg13_lv_nmos w=9.2u l=1.4u  ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u $ long, for 1/f noise
+XMSINKREFSW sinkref vdd    vss      vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the sink switch at its density
+XMSINKP  foldp    vbnloc   sinkp    vss  sg13_lv_nmos w=36.8u l=1.4u ng=8 as=8.372p ad=6.992p ps=49.64u pd=39.84u $ 4 x the diode, 9.5 tail units
+XMSINKN  foldn    vbnloc   sinkn    vss  sg13_lv_nmos w=36.8u l=1.4u ng=8 as=8.372p ad=6.992p ps=49.64u pd=39.84u
 XMSINKSWP sinkp   onlate2  vss      vss  sg13_lv_nmos w=14u  l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 XMSINKSWN sinkn   onlate2  vss      vss  sg13_lv_nmos w=14u  l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
-XMCASP   firstp   casc     foldp    vss  sg13_lv_nmos w=15u  l=0.5u  ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u $ weak inversion, small VDSAT and gate area
-XMCASN   firstn   casc     foldn    vss  sg13_lv_nmos w=15u  l=0.5u  ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XMCASP   firstp   casc     foldp    vss  sg13_lv_nmos w=30u  l=0.5u  ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u $ weak inversion, small VDSAT and gate area
+XMCASN   firstn   casc     foldn    vss  sg13_lv_nmos w=30u  l=0.5u  ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
 
 * -----------------------------------------------------------------------------
 * Cascode gate replica
 * -----------------------------------------------------------------------------
-* A sink and cascode replica at a fifteenth of the current. The replica sink
-* has more width than its current needs, so it runs in triode at a fraction
-* of its VDSAT, and the narrow replica cascode adds the rest. The folding node
-* then sits about 80 mV above the sinks' VDSAT. The branch stays on while the
-* op-amp is off, so casc needs no time at turn-on.
+* The replica sink has more width than its current needs, so it runs in
+* triode at a fraction of its VDSAT, and the narrow replica cascode adds the
+* rest. The folding node then sits 60 to 90 mV above the sinks' VDSAT over the
+* corners, which is as high as the pair's own margin at fast_hot allows. The
+* branch stays on while the op-amp is off, so casc needs no time at turn-on.
 XMREPSRC casc     vbp      vdd      vdd  sg13_lv_pmos w=1u   l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 uA
-XMREPCAS casc     casc     repfold  vss  sg13_lv_nmos w=0.35u l=0.5u    as=0.119p ad=0.119p ps=1.38u pd=1.38u $ 20 times the cascode's density
-XMREPSNK repfold  vbnloc   repsink  vss  sg13_lv_nmos w=6.4u l=1.4u    as=2.176p ad=2.176p ps=13.48u pd=13.48u $ saturates at 6 uA, so triode at 5 uA
+XMREPCAS casc     casc     repfold  vss  sg13_lv_nmos w=0.5u l=0.5u    as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets the folding node level
+XMREPSNK repfold  vbnloc   repsink  vss  sg13_lv_nmos w=6.4u l=1.4u    as=2.176p ad=2.176p ps=13.48u pd=13.48u $ triode at the replica current
 XMREPSW  repsink  vdd      vss      vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the sink switch at its current
 XCCASC   casc     vss      cap_cmim w=18.3u l=18.3u            $ 0.5 pF against the cascodes' kick
 
@@ -71,10 +71,10 @@ XCCASC   casc     vss      cap_cmim w=18.3u l=18.3u            $ 0.5 pF against 
 * -----------------------------------------------------------------------------
 XMLOADP  firstp   vbp      loadp    vdd  sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half a unit in strong inversion
 XMLOADN  firstn   vbp      loadn    vdd  sg13_lv_pmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCTRLP  firstp   cmc      loadp    vdd  sg13_lv_pmos w=24u  l=0.5u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ the rest of the fold current, wide for the CM loop's gm
-XMCTRLN  firstn   cmc      loadn    vdd  sg13_lv_pmos w=24u  l=0.5u  ng=2    as=8.16p ad=4.56p ps=49.36u pd=24.76u
-XMLOADSWP loadp   onblate  vdd      vdd  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLOADSWN loadn   onblate  vdd      vdd  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMCTRLP  firstp   cmc      loadp    vdd  sg13_lv_pmos w=16u  l=2u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ the rest of the fold current, gate from the CMFB
+XMCTRLN  firstn   cmc      loadn    vdd  sg13_lv_pmos w=16u  l=2u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMLOADSWP loadp   onblate  vdd      vdd  sg13_lv_pmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMLOADSWN loadn   onblate  vdd      vdd  sg13_lv_pmos w=8u   l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * -----------------------------------------------------------------------------
 * Second stage
