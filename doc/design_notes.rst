@@ -123,3 +123,153 @@ only through ngspice's transient fallback. The bench holds the op-amp off for
 a full phase before the measured edge, so the figure is taken from a settled
 state, but the start itself is not defined yet. A supply ramp, as in the
 whole-filter benches, is the intended fix and is open.
+
+11. Noise bench on the revised op-amp
+-------------------------------------
+
+The first runs of the noise command on the Miller op-amp stopped at the
+operating point. The x servo of the on-state deck fed back each output
+against VDD/2, so a common-mode error on x closed a positive loop through the
+pair and latched the outputs at a rail. The servo now feeds back only the
+differential output, x sits at ground in common mode, and an `rshunt` of
+1e12 ohm lets the operating point converge at slow_cold. The deck draws its
+capacitors at their typical size, since the kit's cap corner scales every
+cap_cmim once. It reads the `.noise` components of every device (both
+`_flicker` columns, `_idid`, `_igig` and the rest) and fails when they do not
+add up to the total within 2%. The 1/f part is weighted at its own frequency
+in band and the white part as a sampled variance over 0 to fs/2, and each
+op-amp's shares of pair, sinks, cascodes and loads are printed.
+
+12. Op-amp noise with Miller compensation
+-----------------------------------------
+
+Three sizings of the Miller op-amp were run against the 250 uV row with
+``signoff sim signoff/atalf.toml noise --corner tt`` on the schematic.
+
+The table below lists them.
+
+=========  ======================================================  ========  ==========
+ attempt    sizes                                                   total     1/f part
+=========  ======================================================  ========  ==========
+ 1          pair 16/0.25 um, C_c 1.0 pF, fold current 1.5 units,    414 uV    318 uV
+            sinks at the reference density
+ 2          pair 64/0.5 um, C_c 1.5 pF, sinks 1.4 um and loads      263 uV    117 uV
+            2 um long
+ 3          C_c 1.2 pF, fold current 2 units, CM loads in strong    274 uV    116 uV
+            inversion (for settling, note 14)
+=========  ======================================================  ========  ==========
+
+In the first attempt the pair's 4 um2 gates put 83% of the in-band 1/f noise
+on the pair. With the larger devices the white part dominates. A1 is sampled
+at 209 uV rms and, through its noise gain (C_d + C_x1)/C_FB of about 5, gives
+206 of the 236 uV that the op-amps add at tt. The pair carries 43 to 46% of each
+op-amp's noise, the sinks 24%, the loads 9% and the second stage, the nulling
+resistors and the tail most of the rest, so n_f is 2.2 to 2.3.
+The sinks' VDSAT cannot rise further without the folding node leaving the
+pair's window at fast_hot (note 13), and a larger C_c with more first-stage
+current costs settling and power (0.956 mW at tt). The last sizing gives
+264 uV at slow_cold and 287 uV at fast_hot, and the noise row is
+open.
+
+13. Folding node window at fast_hot
+-----------------------------------
+
+With the reference at 15.7 uA, the pair's source leaves about 0.36 V for the
+folding node at fast_hot. The first replica, sized against the reference
+density, put the folding node at 0.355 V there, with the pair at 0 mV and the
+sinks at 115 mV over VDSAT (operating-point deck at fast_hot and 85 C). Three
+changes opened the window. The pair's well sits at VDD, which lifts its
+source by about 0.1 V. The sinks mirror a local diode at about 3 uA a square,
+fed from two tail units and cascoded so that it sees the sinks' VDS. The
+replica cascode is 0.5 um long like the main cascodes, which flattens its
+tracking over the corners. The folding node is aimed at 60 to 90 mV over the
+sinks' VDSAT, not 80 mV at every corner, because the pair has only about
+120 mV for both margins at fast_hot.
+
+The table below gives the least VDS - VDSAT at the end of an on phase, A1 then
+A2, from ``signoff sim signoff/atalf.toml opamp_op`` on the schematic.
+
+===========  ===================  ========  ==============
+ corner       least margin (mV)    device    DC gain (dB)
+===========  ===================  ========  ==============
+ tt           64.2, 64.5           sinks     73.5, 73.3
+ slow_cold    59.7, 59.8           sinks     76.9, 76.8
+ fast_hot     62.5, 67.5           pair      69.7, 69.8
+===========  ===================  ========  ==============
+
+On 10 mismatch seeds at tt (``--samples 10``) the least margin runs from
+41.4 to 80.1 mV, always on a sink, and 3 of the 20 values
+fall under 50 mV. The sinks' margin spreads with a sigma of 10.3 mV. The
+replica's cascode (0.5 by 0.5 um) is the first suspect and has not been
+checked, and the headroom does not yet hold on every seed.
+
+14. Settling and the first stage's common mode
+----------------------------------------------
+
+Without a C_c switch, C_c keeps its voltage across the off phase and sets the
+output common mode at turn-on. The second stage pulls the outputs down until
+V1 reaches its VGS, so each output starts at V1 less the voltage on C_c. The
+first stage must then correct that voltage within the phase, and its only
+current for it is the fold current above the pair, steered by the CM loads
+on cmc. Three attempts were run with ``signoff sim signoff/atalf.toml
+settle`` (schematic, this revision's bench with 250 ns stretched phases).
+
+The table below gives the time to 0.1% in ns, A1 then A2.
+
+=========  ============================================  ============  ==========  ===========
+ attempt    change                                        tt            fast_hot    slow_cold
+=========  ============================================  ============  ==========  ===========
+ 1          Miller C_c 1.5 pF, tail switched only         198 to 212    not run     not run
+ 2          tail held at ground while off, CM loads       55 to 60      70 to 71    246, 246
+            24/0.5 um, C_c 1.2 pF
+ 3          cascoded sink diode, fold current 2 units,    48, 46        49, 52      242, 174
+            CM loads in strong inversion
+=========  ============================================  ============  ==========  ===========
+
+In the first attempt the loads could not carry the fold current (11 against
+26 uA at tt). The tail and sink mirrors had different lengths and finger
+widths, so the fold current ran from 6 to 31 uA over the corners. V1 never
+settled, the CMFB saturated and the outputs drifted to the rail. The tail, the
+sink diode's source and the sinks are now built from matched units. In the
+same run the pair emptied the floating tail into the folding node at
+turn-on, which kept the cascodes off for 15 to 20 ns. The tail is now held at
+ground while off, so the folding node keeps its on-phase level. A bypass
+capacitor on the sink diode was tried and removed. The sinks' own channel
+charge pulled the diode node down at turn-on, and the capacitor stretched the
+recovery to 40 ns.
+
+At slow_cold the fold current is about 9 uA and the CM loads are cut off
+(cmc at 0.84 V) at the end of every ordinary phase. The output common mode
+still rises by about 5 mV/ns when it is sampled, and in the stretched phase it
+runs to the rail, which the 0.1% criterion reads as 242 and 174 ns. The loop
+bench gives a CM crossover of 4.2 MHz at tt against 12.8 MHz for the first
+cut's op-amp, and cmratio reads a ratio of 3.25 at slow_cold and 1 at fast_hot. A faster CM loop needs more fold
+current or CM load gm, which the noise budget does not leave. The settle row
+is open at all three corners.
+
+15. Turn-on of the gated op-amp
+-------------------------------
+
+Every current path of the op-amp is cut at a rail while it is off: the tail
+and both load halves by PMOS at VDD, the sinks and the second stage by NMOS at
+their sources. V1 floats and follows the output to VDD through C_c, 0.2 to
+0.35 V above the output's level, and the folding node keeps its on-phase
+level. The settle bench prints the turn-on, from the phase edge to the output
+common mode within 50 mV of VDD/2, with X at turn-on beside it (schematic,
+the same runs as note 14).
+
+The table below lists them, A1 then A2.
+
+===========  ==============  ===================
+ corner       turn-on (ns)    X at turn-on (mV)
+===========  ==============  ===================
+ tt           52, 73          279, 536
+ fast_hot     70, not         321, 644
+ slow_cold    not, not        324, 667
+===========  ==============  ===================
+
+"not" marks a stretched phase whose common mode never came within 50 mV of
+VDD/2, for the reason in note 14. A2 turns on with X at up to +0.67 V at
+slow_cold, where its pair's source would need more than the 1.08 V supply, so
+its tail is squeezed until X has settled. The headroom row is read at the end
+of the phase for that reason.
