@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/atalf.toml
 CORNER   ?= tt
 
-.PHONY: all response caps check-caps pytest test signoff bench clean
+.PHONY: all response caps check-caps layout pytest test signoff bench clean
 
 # -----------------------------------------------------------------------------
 # Typical response
@@ -28,6 +28,14 @@ caps:
 
 check-caps:
 	$(PYTHON) circuits/atalf_scnet_design.py --check
+
+# -----------------------------------------------------------------------------
+# Drawn op-amp with its CMFB
+# -----------------------------------------------------------------------------
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/atalf_amp.py --png
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -44,15 +44,38 @@ XMLN  cmplate delay vss vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 * The input node sum has no DC path except the switch junctions, which hold it
 * near ground at the operating point. Its charge is the loop state, so it is
 * never reset.
-XMA0  tail  vbp   vdd   vdd   sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA, the reference itself
-XMA1  diodea sum  tail  tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ inverting input, gate near ground
-XMA2  diodeb vss  tail  tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference input at ground
-XMA3  diodea diodea vss vss   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low density keeps the pair out of triode
-XMA4  diodeb diodeb vss vss   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMA5  cmc   diodeb vss  vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 4 x mirror, slews C_I at turn-on
-XMA6  mirror diodea vss vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMA7  mirror mirror vdd vdd   sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMA8  cmc   mirror vdd  vdd   sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sources the output
+* The pair's well is tied to vdd, which lifts the tail by about 50 mV and
+* leaves room for long NMOS loads at low gm/Id. Their mismatch, and not the
+* pair's, set the first cut's 5 mV input offset sigma.
+XMA0   tail   vbp    vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA, the reference itself
+
+* input pair, two halves a side for a common centroid
+XMA1A  diodea sum    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ inverting input, weak inversion
+XMA1B  diodea sum    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMA2A  diodeb vss    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ reference input at ground
+XMA2B  diodeb vss    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* NMOS loads and 4 x mirrors, equal units
+XMA3   diodea diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ long and near gm/Id 10, the offset budget
+XMA4   diodeb diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sinks 4 x, slews C_I at turn-on
+XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* PMOS mirror, the same units
+XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sources the output
+XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * -----------------------------------------------------------------------------
 * Wire loads
