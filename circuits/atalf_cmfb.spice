@@ -21,12 +21,14 @@ XCI4  sum   cmc   cap_cmim w=10u l=10u
 * -----------------------------------------------------------------------------
 * Plate switches
 * -----------------------------------------------------------------------------
-XMRP  platep  onb   vss   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset to ground while off
-XMRM  platem  onb   vss   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRC  platecm onb   vss   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMJP  platep  on    sum   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ joined to the integrator while on
-XMJM  platem  on    sum   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMJC  platecm on    sum   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Kept at 0.3 um: their channel charge set 32 mV of A1's 35 mV common-mode
+* error at 1 um.
+XMRP  platep  onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset to ground while off
+XMRM  platem  onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRC  platecm onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMJP  platep  on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ joined to the integrator while on
+XMJM  platem  on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMJC  platecm on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * -----------------------------------------------------------------------------
 * C_CM plate drive
@@ -45,7 +47,7 @@ XMLN  cmplate delay vss vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 * near ground at the operating point. Its charge is the loop state, so it is
 * never reset.
 * The pair's well is tied to vdd, which lifts the tail by about 50 mV and
-* leaves room for long NMOS loads at low gm/Id. Their mismatch, and not the
+* leaves room for 2 um NMOS loads at low gm/Id. Their mismatch, and not the
 * pair's, set the first cut's 5 mV input offset sigma.
 XMA0   tail   vbp    vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA, the reference itself
 
@@ -56,26 +58,30 @@ XMA2A  diodeb vss    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68
 XMA2B  diodeb vss    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * NMOS loads and 4 x mirrors, equal units
-XMA3   diodea diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ long and near gm/Id 10, the offset budget
-XMA4   diodeb diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sinks 4 x, slews C_I at turn-on
-XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA3   diodea diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um long, low gm/Id for the offset budget
+XMA4   diodeb diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks 4 x, slews C_I at turn-on
+XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS mirror, the same units
-XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ sources the output
-XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sources the output
+XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The 2 um mirrors put poles near 50 MHz, inside the loop of the amplifier
+* with C_I, which then rang. The load on cmc makes that node dominant.
+XCL    cmc    vss    cap_cmim w=20u l=20u $ 0.6 pF
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -59,23 +59,23 @@ OPAMP = {
 # CMFB devices
 # -----------------------------------------------------------------------------
 CMFB = {
-    "XMRP":  ("n",  1.0,  0.13, 1, "platep",  "onb",     "vss"),
-    "XMRM":  ("n",  1.0,  0.13, 1, "platem",  "onb",     "vss"),
-    "XMRC":  ("n",  1.0,  0.13, 1, "platecm", "onb",     "vss"),
-    "XMJP":  ("n",  1.0,  0.13, 1, "platep",  "on",      "sum"),
-    "XMJM":  ("n",  1.0,  0.13, 1, "platem",  "on",      "sum"),
-    "XMJC":  ("n",  1.0,  0.13, 1, "platecm", "on",      "sum"),
+    "XMRP":  ("n",  0.3,  0.13, 1, "platep",  "onb",     "vss"),
+    "XMRM":  ("n",  0.3,  0.13, 1, "platem",  "onb",     "vss"),
+    "XMRC":  ("n",  0.3,  0.13, 1, "platecm", "onb",     "vss"),
+    "XMJP":  ("n",  0.3,  0.13, 1, "platep",  "on",      "sum"),
+    "XMJM":  ("n",  0.3,  0.13, 1, "platem",  "on",      "sum"),
+    "XMJC":  ("n",  0.3,  0.13, 1, "platecm", "on",      "sum"),
     "XMLP":  ("p",  1.0,  0.13, 1, "cmplate", "cmdelay", "vdd"),
     "XMLN":  ("n",  1.0,  0.13, 1, "cmplate", "cmdelay", "vss"),
     "XMA0":  ("p",  2.0,  1.0,  1, "cmtail",  "vbp",     "vdd"),
     "XMA1":  ("p",  8.0,  1.0,  2, "diodea",  "sum",     "cmtail"),
     "XMA2":  ("p",  8.0,  1.0,  2, "diodeb",  "vss",     "cmtail"),
-    "XMA3":  ("n",  3.0,  3.0,  1, "diodea",  "diodea",  "vss"),
-    "XMA4":  ("n",  3.0,  3.0,  1, "diodeb",  "diodeb",  "vss"),
-    "XMA5":  ("n",  3.0,  3.0,  4, "cmc",     "diodeb",  "vss"),
-    "XMA6":  ("n",  3.0,  3.0,  4, "mirror",  "diodea",  "vss"),
-    "XMA7":  ("p",  3.0,  3.0,  4, "mirror",  "mirror",  "vdd"),
-    "XMA8":  ("p",  3.0,  3.0,  4, "cmc",     "mirror",  "vdd"),
+    "XMA3":  ("n",  2.0,  2.0,  1, "diodea",  "diodea",  "vss"),
+    "XMA4":  ("n",  2.0,  2.0,  1, "diodeb",  "diodeb",  "vss"),
+    "XMA5":  ("n",  2.0,  2.0,  4, "cmc",     "diodeb",  "vss"),
+    "XMA6":  ("n",  2.0,  2.0,  4, "mirror",  "diodea",  "vss"),
+    "XMA7":  ("p",  2.0,  2.0,  4, "mirror",  "mirror",  "vdd"),
+    "XMA8":  ("p",  2.0,  2.0,  4, "cmc",     "mirror",  "vdd"),
 }
 
 # name:   w     l     top end  bottom end
@@ -101,6 +101,7 @@ CAPACITORS = {
     "XCI2":  (10.0, "sum",     "cmc"),
     "XCI3":  (10.0, "sum",     "cmc"),
     "XCI4":  (10.0, "sum",     "cmc"),
+    "XCL":   (20.0, "cmc",     "vss"),
 }
 
 # -----------------------------------------------------------------------------
@@ -120,8 +121,7 @@ PAIR_QUAD = [
 # units in order. "tap" is a substrate or well tie, "dummy" a pair-sized unit
 # tied to the well.
 ROWS = [
-    ("caps",  ["cc_array"]),
-    ("small", ["XCD", "XCDCM", "XCFP", "XCFN", "XRZP", "XRZN", "XRD", "XRDCM"]),
+    ("caps",  ["cc_array", "XCL", "XCD", "XCDCM", "XCFP", "XCFN", "XRZP", "XRZN", "XRD", "XRDCM"]),
     (None,    ["tap", "XM11", "XM12", "XM12", "XM11", "tap", "XM19", "XM20", "XMI2", "XMI4",
                "XM24", "tap", "XM3", "XM5", "XM6", "XM4", "tap"]),
     (None,    ["tap", "XMRP", "XMRM", "XMRC", "XMJP", "XMJM", "XMJC", "XMLN", "tap",
@@ -378,7 +378,7 @@ def build():
         frame.layout = drawing.layout
         frame.top = drawing.layout.create_cell(f"row{index}")
         frame.layers = drawing.layers
-        width, height = draw_row(frame, index, None if well in ("caps", "small") else well, entries, queue)
+        width, height = draw_row(frame, index, None if well == "caps" else well, entries, queue)
 
         below = sorted({pin[3] for pin in frame.pins if pin[2] == "down"})
         above = sorted({pin[3] for pin in frame.pins if pin[2] == "up"})
@@ -420,7 +420,8 @@ def write_png(layout, path):
     view.max_hier()
     view.add_missing_layers()
     view.zoom_fit()
-    view.save_image(path, 900, 900)
+    box = layout.top_cell().dbbox()
+    view.save_image(path, int(800 * box.width() / box.height()) + 20, 820)
 
 
 def main():
