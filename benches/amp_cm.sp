@@ -12,6 +12,7 @@ ATALF amp_cm: output common mode of the drawn op-amp in the filter
 .include circuits/atalf_clk.spice
 
 .param period = 125n
+.csparam vdd  = {vdd}
 .param ramp   = 1u
 
 * -----------------------------------------------------------------------------
@@ -46,17 +47,37 @@ XCloadp voutp 0 cap_cmim w=25.8u l=25.8u
 XCloadn voutn 0 cap_cmim w=25.8u l=25.8u
 XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 
-.save v(vdd) v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+.save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
 * the C_DC plate latch has no preferred state before the first p1d edge
 .nodeset v(xdut.xnet.hold)=0
 
+* Each op-amp's common mode is read 1 ns before its phase falls, in the last
+* 10 of 30 cycles. The worse of the two sets the figure.
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
 tran 2n 3.78u
-wrdata wave.dat v(vdd) v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+linearize v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+let dt  = time[1] - time[0]
+let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2 - vdd/2
+let cm2 = (v(xdut.o2p) + v(xdut.o2n))/2 - vdd/2
+let cm_a1_mv = 0
+let cm_a2_mv = 0
+let k = 20
+while k lt 30
+  let first  = cm1[floor((59e-9 + 125e-9*k)/dt)] * 1000
+  let second = cm2[floor((121e-9 + 125e-9*k)/dt)] * 1000
+  if abs(first) gt abs(cm_a1_mv)
+    let cm_a1_mv = first
+  end
+  if abs(second) gt abs(cm_a2_mv)
+    let cm_a2_mv = second
+  end
+  let k = k + 1
+end
+let err_a1_mv = abs(cm_a1_mv)
+let err_a2_mv = abs(cm_a2_mv)
+let err_mv = max(err_a1_mv, err_a2_mv)
+print cm_a1_mv cm_a2_mv err_a1_mv err_a2_mv err_mv
 .endc
 
 .end

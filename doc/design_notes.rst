@@ -123,3 +123,87 @@ only through ngspice's transient fallback. The bench holds the op-amp off for
 a full phase before the measured edge, so the figure is taken from a settled
 state, but the start itself is not defined yet. A supply ramp, as in the
 whole-filter benches, is the intended fix and is open.
+
+11. CMFB amplifier offset from its NMOS mirrors
+-----------------------------------------------
+
+The first cut's CMFB amplifier had an input offset of 5.2 mV sigma over 10
+seeds (``signoff sim signoff/atalf.toml cmfb_offset --corner tt --samples
+10``, schematic), against the 3.3 mV that the output common-mode budget
+allows. Its NMOS diodes and 4 x mirrors were 1 um long and ran at gm/Id 15 to
+17, above the pair's, so their mismatch reached the input with a gain above 1.
+The loads are now 2u/2u units, ten NMOS and eight PMOS, every one its own
+instance, and each side of the pair is two 8u/1u units. The pair's well is
+tied to vdd, which lifts the tail by about 50 mV and leaves the pair in
+saturation over the higher VGS of the slower loads (diode 0.40 V against a
+tail of 0.57 V at tt). The same run now gives 1.44 mV sigma, and 1.92 mV over
+30 seeds. The systematic offset fell from -4.9 mV to below 0.3 mV at the three
+corners. The ``cmfb_offset`` bench holds the amplifier on with atalf_bias,
+forces ``sum`` with a swept source and reads the level at which the
+amplifier's output current into cmc, held at vbp, is zero.
+
+The row judges the sigma over 10 seeds at tt rather than a bound on every
+seed, because the budget is a sigma and the systematic part is judged on its
+own in the ``cm`` row.
+
+12. Systematic common-mode error split by cause
+-----------------------------------------------
+
+The first cut's output common mode sat 34.9 mV (A1) and 20.6 mV (A2) above
+VDD/2 at tt (``signoff sim signoff/atalf.toml cm --corner tt --samples 0``).
+It was split with short runs of the same bench on scratch copies, changing
+one cause at a time. The runs below give the signed error of each op-amp.
+
+=====================================================  ========  ========
+Run (cm, tt, first cut unless stated)                  A1 (mV)   A2 (mV)
+=====================================================  ========  ========
+First cut, plate switches 1u/0.13u                      +34.9     +20.6
+Plate switches 0.5u                                     +20.4      +7.8
+Plate switches 0.3u                                     +12.8      +2.0
+Amplifier replaced by a gain of 1e4 (scratch only)      +16.4      +7.4
+Switches ideal at a 0.6 V threshold (scratch only)      +44.6     +16.9
+Both of the two above (scratch only)                    +17.2      +2.7
+=====================================================  ========  ========
+
+The error is linear in the plate switches' width: their channel charge gives
++31.6 mV (A1) and +26.6 mV (A2) at 1 um. The amplifier's finite gain and
+speed add +18.5 and +13.2 mV, far above 1.5 times its static offset, because
+``sum`` has not returned to its offset when the plates leave it at the end of
+the phase. The rest, -15.2 and -19.2 mV, is the timing part: C_P and C_M take the
+outputs' level at the instant they leave reset as their VDD reference, while
+C_CM's drive gives the full VDD. In the cmratio bench the X switches, which
+close 1 ns earlier, had kicked the off outputs 20 to 35 mV below VDD through
+C_F at that instant. With ideal switches at a 0.6 V threshold the part
+changes sign, so it depends strongly on the switching instants. The op-amp's
+pull-ups and the clock order set it, not the CMFB.
+
+The CMFB now uses 0.3u/0.13u plate switches, the amplifier of section 11 and
+a 0.6 pF load on cmc (section 13). The same bench then gives +4.9 mV (A1) and -4.4 mV (A2) at tt,
+under the 15 mV budget for the systematic part.
+
+13. CM loop rang with the slower CMFB mirrors
+---------------------------------------------
+
+With the offset fixed by 3u/3u loads, the common-mode loop oscillated in the
+whole filter: cmc swung between 0.03 and 0.69 V with a period near 35 ns and
+the output common mode read 592 mV from VDD/2 (``cm`` at tt, scratch copy).
+The long loads put the poles of the diode and mirror nodes near 26 and 50
+MHz, inside the loop that the amplifier closes around C_I. The runs below
+(``cm`` at tt, scratch copies, 0.3u plate switches where stated) show the way
+to a stable loop.
+
+==========================================================  ========  ========
+CMFB amplifier                                              A1 (mV)   A2 (mV)
+==========================================================  ========  ========
+3u/3u units, 4 x mirrors                                      592       597
+3u/3u units, 1 x mirrors                                      583       583
+2u/2u units, 2 x mirrors                                      229       229
+2u/2u units, 4 x mirrors (limit cycle of about 12 mV)          13.5      15.4
+2u/2u, 4 x, 0.3u switches, 0.29 pF on cmc                     13.0       4.0
+2u/2u, 4 x, 0.3u switches, 0.6 pF on cmc                       4.9       4.4
+==========================================================  ========  ========
+
+A smaller mirror ratio lowers the amplifier's slew current at turn-on more
+than it lowers its gain, so it made the loop worse. The 0.6 pF load makes cmc
+the dominant node of the amplifier and its own loop. The 2u/2u units keep the
+offset at 1.44 mV sigma (section 11).
