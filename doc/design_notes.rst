@@ -178,8 +178,20 @@ changes sign, so it depends strongly on the switching instants. The op-amp's
 pull-ups and the clock order set it, not the CMFB.
 
 The CMFB now uses 0.3u/0.13u plate switches, the amplifier of section 11 and
-a 0.6 pF load on cmc (section 13). The same bench then gives +4.9 mV (A1) and -4.4 mV (A2) at tt,
-under the 15 mV budget for the systematic part.
+a 0.6 pF load on cmc (section 13). The cm bench then gives the errors below
+(``signoff sim signoff/atalf.toml cm --corner C --samples 0``, schematic).
+
+==========  ========  ========
+Corner      A1 (mV)   A2 (mV)
+==========  ========  ========
+tt            +4.9      -4.4
+slow_cold     -1.5      -6.6
+fast_hot     +19.0     +11.1
+==========  ========  ========
+
+The systematic part is under its 15 mV budget at tt and slow_cold. At
+fast_hot A1 is 4 mV over it, still within the 50 mV row, and the remaining
+cause there is not split yet.
 
 13. CM loop rang with the slower CMFB mirrors
 ---------------------------------------------
