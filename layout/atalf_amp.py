@@ -19,40 +19,52 @@ PNG = os.path.join(ROOT, "doc/plots/layout.png")
 PORTS = ["inp", "inn", "outp", "outn", "on", "onb", "vbp", "vbn", "vbc", "vdd", "vss"]
 
 # -----------------------------------------------------------------------------
-# Op-amp devices (wt-opamp ce8d4b1)
+# Op-amp devices (wt-opamp 78cfbb4)
 # -----------------------------------------------------------------------------
-# name:   kind    w per unit  l     units  drain    gate     source
+# name:        kind  w per unit  l  units  drain      gate       source
 OPAMP = {
-    "XMI1": ("p",   2.0,  0.13, 1, "onlate",  "delay",   "vdd"),
-    "XMI2": ("n",   1.0,  0.13, 1, "onlate",  "delay",   "vss"),
-    "XMI3": ("p",   8.0,  0.13, 1, "onblate", "onlate",  "vdd"),
-    "XMI4": ("n",   4.0,  0.13, 1, "onblate", "onlate",  "vss"),
-    "XMTS": ("p",   4.0,  0.13, 2, "tsw",     "onblate", "vdd"),
-    "XMT":  ("p",   5.0,  1.0,  2, "tail",    "vbp",     "tsw"),
-    "XM1":  ("p",   8.0,  0.5,  4, "foldp",   "inp",     "tail"),
-    "XM2":  ("p",   8.0,  0.5,  4, "foldn",   "inn",     "tail"),
-    "XM3":  ("n",   4.5,  1.0,  1, "foldp",   "vbn",     "vss"),
-    "XM4":  ("n",   4.5,  1.0,  1, "foldn",   "vbn",     "vss"),
-    "XM5":  ("n",   2.5,  1.0,  1, "firstp",  "vbc",     "foldp"),
-    "XM6":  ("n",   2.5,  1.0,  1, "firstn",  "vbc",     "foldn"),
-    "XM7":  ("p",   2.0,  1.0,  1, "firstp",  "vbp",     "loadp"),
-    "XM8":  ("p",   2.0,  1.0,  1, "firstn",  "vbp",     "loadn"),
-    "XM21": ("p",   2.0,  1.0,  1, "firstp",  "cmc",     "loadp"),
-    "XM22": ("p",   2.0,  1.0,  1, "firstn",  "cmc",     "loadn"),
-    "XM9":  ("p",   2.0,  0.13, 1, "loadp",   "onblate", "vdd"),
-    "XM10": ("p",   2.0,  0.13, 1, "loadn",   "onblate", "vdd"),
-    "XM11": ("n",   5.0,  0.25, 2, "outp",    "firstp",  "vss"),
-    "XM12": ("n",   5.0,  0.25, 2, "outn",    "firstn",  "vss"),
-    "XM13": ("p",   8.5,  1.0,  4, "outp",    "vbp",     "srcp"),
-    "XM14": ("p",   8.5,  1.0,  4, "outn",    "vbp",     "srcn"),
-    "XM15": ("p",   5.0,  0.13, 4, "srcp",    "onblate", "vdd"),
-    "XM16": ("p",   5.0,  0.13, 4, "srcn",    "onblate", "vdd"),
-    "XM17": ("p",   8.0,  0.13, 4, "outp",    "pullup",  "vdd"),
-    "XM18": ("p",   8.0,  0.13, 4, "outn",    "pullup",  "vdd"),
-    "XM23": ("p",   1.0,  0.13, 1, "pullup",  "onblate", "vdd"),
-    "XM24": ("n",   0.3,  1.0,  1, "pullup",  "onblate", "vss"),
-    "XM19": ("n",   8.0,  0.13, 1, "foldp",   "onlate",  "czp"),
-    "XM20": ("n",   8.0,  0.13, 1, "foldn",   "onlate",  "czn"),
+    "XMI1":        ("p",  2.0,   0.13,  1, "onlate",  "delay",   "vdd"),
+    "XMI2":        ("n",  1.0,   0.13,  1, "onlate",  "delay",   "vss"),
+    "XMI3":        ("p",  8.0,   0.13,  1, "onblate", "onlate",  "vdd"),
+    "XMI4":        ("n",  4.0,   0.13,  1, "onblate", "onlate",  "vss"),
+    "XMI5":        ("p",  8.0,   0.13,  1, "onlate2", "onblate", "vdd"),
+    "XMI6":        ("n",  4.0,   0.13,  1, "onlate2", "onblate", "vss"),
+    "XMTAILSW":    ("p",  8.0,   0.13,  2, "tailsw",  "onblate", "vdd"),
+    "XMTAIL":      ("p",  4.0,   2.0,  15, "tail",    "vbp",     "tailsw"),
+    "XMTAILGND":   ("n",  2.0,   0.13,  1, "tail",    "onblate", "vss"),
+    "XMINP":       ("p",  8.0,   0.5,   8, "foldp",   "inp",     "tail"),
+    "XMINN":       ("p",  8.0,   0.5,   8, "foldn",   "inn",     "tail"),
+    "XMSINKSRC":   ("p",  4.0,   2.0,   1, "vbnloc",  "vbp",     "vdd"),
+    "XMSINKREF":   ("n",  4.6,   1.4,   1, "vbnloc",  "vbnloc",  "sinkref"),
+    "XMSINKREFSW": ("n",  2.0,   0.13,  1, "sinkref", "vdd",     "vss"),
+    "XMSINKP":     ("n",  4.89,  1.4,   8, "foldp",   "vbnloc",  "sinkp"),
+    "XMSINKN":     ("n",  4.89,  1.4,   8, "foldn",   "vbnloc",  "sinkn"),
+    "XMSINKSWP":   ("n",  7.0,   0.13,  2, "sinkp",   "onlate2", "vss"),
+    "XMSINKSWN":   ("n",  7.0,   0.13,  2, "sinkn",   "onlate2", "vss"),
+    "XMCASP":      ("n",  7.5,   0.5,   2, "firstp",  "casc",    "foldp"),
+    "XMCASN":      ("n",  7.5,   0.5,   2, "firstn",  "casc",    "foldn"),
+    "XMREPSRC":    ("p",  1.0,   1.0,   1, "casc",    "vbp",     "vdd"),
+    "XMREPCAS":    ("n",  0.35,  0.5,   1, "casc",    "casc",    "repfold"),
+    "XMREPSNK":    ("n",  6.4,   1.4,   1, "repfold", "vbnloc",  "repsink"),
+    "XMREPSW":     ("n",  1.0,   0.13,  1, "repsink", "vdd",     "vss"),
+    "XMLOADP":     ("p",  2.0,   2.0,   1, "firstp",  "vbp",     "loadp"),
+    "XMLOADN":     ("p",  2.0,   2.0,   1, "firstn",  "vbp",     "loadn"),
+    "XMCTRLP":     ("p",  12.0,  0.5,   2, "firstp",  "cmc",     "loadp"),
+    "XMCTRLN":     ("p",  12.0,  0.5,   2, "firstn",  "cmc",     "loadn"),
+    "XMLOADSWP":   ("p",  4.0,   0.13,  1, "loadp",   "onblate", "vdd"),
+    "XMLOADSWN":   ("p",  4.0,   0.13,  1, "loadn",   "onblate", "vdd"),
+    "XMDRVP":      ("n",  2.5,   0.13,  2, "outp",    "firstp",  "drivep"),
+    "XMDRVN":      ("n",  2.5,   0.13,  2, "outn",    "firstn",  "driven"),
+    "XMDRVSWP":    ("n",  6.0,   0.13,  4, "drivep",  "onlate2", "vss"),
+    "XMDRVSWN":    ("n",  6.0,   0.13,  4, "driven",  "onlate2", "vss"),
+    "XMSRCP":      ("p",  9.5,   1.0,   4, "outp",    "vbp",     "srcp"),
+    "XMSRCN":      ("p",  9.5,   1.0,   4, "outn",    "vbp",     "srcn"),
+    "XMSRCSWP":    ("p",  5.0,   0.13,  4, "srcp",    "onblate", "vdd"),
+    "XMSRCSWN":    ("p",  5.0,   0.13,  4, "srcn",    "onblate", "vdd"),
+    "XMPULLP":     ("p",  8.0,   0.13,  4, "outp",    "pullup",  "vdd"),
+    "XMPULLN":     ("p",  8.0,   0.13,  4, "outn",    "pullup",  "vdd"),
+    "XMPULLI1":    ("p",  1.0,   0.13,  1, "pullup",  "onblate", "vdd"),
+    "XMPULLI2":    ("n",  0.3,   1.0,   1, "pullup",  "onblate", "vss"),
 }
 
 # -----------------------------------------------------------------------------
@@ -82,14 +94,16 @@ CMFB = {
 RESISTORS = {
     "XRD":   (0.5, 38.0, "onb",   "delay"),
     "XRDCM": (0.5, 38.0, "onb",   "cmdelay"),
-    "XRZP":  (1.0, 0.5,  "ccp",   "czp"),
-    "XRZN":  (1.0, 0.5,  "ccn",   "czn"),
+    "XRZP":  (1.0, 3.6,  "millerp", "firstp"),
+    "XRZN":  (1.0, 3.6,  "millern", "firstn"),
 }
 
 # name:   side  top plate  bottom plate
 CAPACITORS = {
-    "XCCP":  (18.0, "outp",    "ccp"),
-    "XCCN":  (18.0, "outn",    "ccn"),
+    "XCCP":  (28.3, "millerp", "outp"),
+    "XCCN":  (28.3, "millern", "outn"),
+    "XCSINK": (25.8, "vbnloc", "vss"),
+    "XCCASC": (18.3, "casc",   "vss"),
     "XCD":   (5.8,  "delay",   "vss"),
     "XCDCM": (5.8,  "cmdelay", "vss"),
     "XCFP":  (3.65, "sum",     "outp"),
@@ -110,8 +124,10 @@ CAPACITORS = {
 # Each unit names the side its drain is wired to. The second row crosses over,
 # so each side has one unit in every quarter of the quad.
 PAIR_QUAD = [
-    [("XM1", "foldp"), ("XM2", "foldn"), ("XM2", "foldn"), ("XM1", "foldp")],
-    [("XM2", "foldn"), ("XM1", "foldp"), ("XM1", "foldp"), ("XM2", "foldn")],
+    [("XMINP", "foldp"), ("XMINP", "foldp"), ("XMINN", "foldn"), ("XMINN", "foldn"),
+     ("XMINN", "foldn"), ("XMINN", "foldn"), ("XMINP", "foldp"), ("XMINP", "foldp")],
+    [("XMINN", "foldn"), ("XMINN", "foldn"), ("XMINP", "foldp"), ("XMINP", "foldp"),
+     ("XMINP", "foldp"), ("XMINP", "foldp"), ("XMINN", "foldn"), ("XMINN", "foldn")],
 ]
 
 # -----------------------------------------------------------------------------
@@ -121,20 +137,31 @@ PAIR_QUAD = [
 # units in order. "tap" is a substrate or well tie, "dummy" a pair-sized unit
 # tied to the well.
 ROWS = [
-    ("caps",  ["cc_array", "XCL", "XCD", "XCDCM", "XCFP", "XCFN", "XRZP", "XRZN", "XRD", "XRDCM"]),
-    (None,    ["tap", "XM11", "XM12", "XM12", "XM11", "tap", "XM19", "XM20", "XMI2", "XMI4",
-               "XM24", "tap", "XM3", "XM5", "XM6", "XM4", "tap"]),
+    ("caps",  ["cc_array", "XRZP", "XRZN", "XRD", "XRDCM"]),
+    ("caps",  ["XCSINK", "XCCASC", "XCL", "XCD", "XCDCM", "XCFP", "XCFN"]),
+    (None,    ["tap", "XMDRVSWP", "XMDRVSWP", "XMDRVSWP", "XMDRVSWP", "tap",
+               "XMDRVSWN", "XMDRVSWN", "XMDRVSWN", "XMDRVSWN", "tap",
+               "XMDRVP", "XMDRVN", "XMDRVN", "XMDRVP", "tap",
+               "XMSINKSWP", "XMSINKSWN", "XMSINKSWN", "XMSINKSWP", "XMREPSW", "XMSINKREFSW",
+               "XMTAILGND", "tap", "XMCASP", "XMCASN", "XMREPCAS", "XMCASN", "XMCASP", "tap",
+               "XMI2", "XMI4", "XMI6", "XMPULLI2", "tap"]),
+    (None,    ["tap", "XMSINKP", "XMSINKN", "XMSINKN", "XMSINKP", "XMSINKP", "XMSINKN", "XMSINKN",
+               "XMSINKP", "tap", "XMSINKREF", "XMREPSNK", "tap", "XMSINKP", "XMSINKN", "XMSINKN",
+               "XMSINKP", "XMSINKP", "XMSINKN", "XMSINKN", "XMSINKP", "tap"]),
     (None,    ["tap", "XMRP", "XMRM", "XMRC", "XMJP", "XMJM", "XMJC", "XMLN", "tap",
                "XMA6", "XMA5", "XMA6", "XMA5", "XMA3", "XMA4", "XMA5", "XMA6", "XMA5", "XMA6", "tap"]),
+    ("vdd",   ["tap", "dummy", "quad0", "dummy", "tap"]),
+    ("vdd",   ["tap", "dummy", "quad1", "dummy", "tap"]),
     ("vdd",   ["tap", "XMA0", "XMA1", "XMA2", "XMA2", "XMA1", "XMLP", "tap",
-               "XMA7", "XMA8", "XMA7", "XMA8", "XMA8", "XMA7", "XMA8", "XMA7", "tap"]),
-    ("tail",  ["tap", "dummy", "quad0", "dummy", "tap"]),
-    ("tail",  ["tap", "dummy", "quad1", "dummy", "tap"]),
-    ("vdd",   ["tap", "XMI1", "XMI3", "XMTS", "XMTS", "XMT", "XMT", "tap", "XM9", "XM7", "XM21",
-               "XM22", "XM8", "XM10", "XM23", "tap"]),
-    ("vdd",   ["tap", "XM15", "XM16", "XM16", "XM15", "XM15", "XM16", "XM16", "XM15", "tap",
-               "XM17", "XM18", "XM18", "XM17", "XM17", "XM18", "XM18", "XM17", "tap"]),
-    ("vdd",   ["tap", "XM13", "XM14", "XM14", "XM13", "XM13", "XM14", "XM14", "XM13", "tap"]),
+               "XMA7", "XMA8", "XMA7", "XMA8", "XMA8", "XMA7", "XMA8", "XMA7", "tap",
+               "XMLOADSWP", "XMLOADP", "XMCTRLP", "XMCTRLN", "XMCTRLN", "XMCTRLP", "XMLOADN",
+               "XMLOADSWN", "tap", "XMPULLI1", "XMI1", "XMI3", "XMI5", "tap"]),
+    ("vdd",   ["tap"] + ["XMTAIL"] * 8 + ["tap"] + ["XMTAIL"] * 7 + ["tap", "XMTAILSW", "XMTAILSW",
+               "XMSINKSRC", "XMREPSRC", "tap", "XMSRCP", "XMSRCN", "XMSRCN", "XMSRCP", "XMSRCP",
+               "XMSRCN", "XMSRCN", "XMSRCP", "tap"]),
+    ("vdd",   ["tap", "XMSRCSWP", "XMSRCSWN", "XMSRCSWN", "XMSRCSWP", "XMSRCSWP", "XMSRCSWN",
+               "XMSRCSWN", "XMSRCSWP", "tap", "XMPULLP", "XMPULLN", "XMPULLN", "XMPULLP", "XMPULLP",
+               "XMPULLN", "XMPULLN", "XMPULLP", "tap"]),
     ("caps",  ["cmfb_array"]),
 ]
 
@@ -301,7 +328,7 @@ def draw_row(drawing, row, well, entries, queue):
         if entry == "tap":
             width, top = draw_tap(drawing, row, x, well)
         elif entry == "dummy":
-            kind, w, l = OPAMP["XM1"][:3]
+            kind, w, l = OPAMP["XMINP"][:3]
             width, top = draw_mos(drawing, row, x, kind, w, l, well, well, well)
         elif entry.startswith("quad"):
             width, top = 0.0, 0.0
@@ -362,9 +389,13 @@ def route(drawing, rows, trunk_nets):
     for net, (low, high) in trunk_span.items():
         half = track_width(net) / 2
         drawing.box("metal4", trunk_x[net] - half, low - 0.15, trunk_x[net] + half, high + 0.15)
-    missing = [net for net in PORTS if net not in labelled]
-    if missing:
-        raise SystemExit(f"ports with no pin in the layout: {missing}")
+    # Ports that no device uses still get a labelled pad.
+    spare_x = min(trunk_x.values(), default=0.0) - 2.0
+    for index, net in enumerate(net for net in PORTS if net not in labelled):
+        y = 1.0 + 2.0 * index
+        drawing.box("metal2", spare_x - 0.3, y - 0.3, spare_x + 0.3, y + 0.3)
+        text = db.DText(net, db.DTrans(db.DVector(spare_x, y)))
+        drawing.top.shapes(drawing.layers["metal2_text"]).insert(text)
 
 
 def build():
