@@ -53,17 +53,17 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.xnet.hold)=0
 
 * Each op-amp's common mode is read 1 ns before its phase falls, in the last
-* 10 of 30 cycles. The worse of the two sets the figure.
+* 10 of 40 cycles. The worse of the two sets the figure.
 .control
-tran 2n 3.78u
+tran 2n 5.03u
 linearize v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 let dt  = time[1] - time[0]
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2 - vdd/2
 let cm2 = (v(xdut.o2p) + v(xdut.o2n))/2 - vdd/2
 let cm_a1_mv = 0
 let cm_a2_mv = 0
-let k = 20
-while k lt 30
+let k = 30
+while k lt 40
   let first  = cm1[floor((59e-9 + 125e-9*k)/dt)] * 1000
   let second = cm2[floor((121e-9 + 125e-9*k)/dt)] * 1000
   if abs(first) gt abs(cm_a1_mv)

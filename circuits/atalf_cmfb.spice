@@ -46,42 +46,39 @@ XMLN  cmplate delay vss vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 * The input node sum has no DC path except the switch junctions, which hold it
 * near ground at the operating point. Its charge is the loop state, so it is
 * never reset.
-* The pair's well is tied to vdd, which lifts the tail by about 50 mV and
-* leaves room for 2 um NMOS loads at low gm/Id. Their mismatch, and not the
-* pair's, set the first cut's 5 mV input offset sigma.
+* The offset is set by the loads' gm/Id against the pair's. The pair runs
+* in weak inversion at 16u/0.5u a unit, and its well is tied to vdd, which
+* lifts the tail and leaves room for loads at a low gm/Id. Longer loads
+* would match better, but their poles made the common-mode loop ring.
 XMA0   tail   vbp    vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA, the reference itself
 
-* input pair, two halves a side for a common centroid
-XMA1A  diodea sum    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ inverting input, weak inversion
-XMA1B  diodea sum    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMA2A  diodeb vss    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ reference input at ground
-XMA2B  diodeb vss    tail vdd  sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* input pair, two units a side for a common centroid
+XMA1A  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ inverting input, weak inversion
+XMA1B  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMA2A  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ reference input at ground
+XMA2B  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * NMOS loads and 4 x mirrors, equal units
-XMA3   diodea diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 um long, low gm/Id for the offset budget
-XMA4   diodeb diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks 4 x, slews C_I at turn-on
-XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA3   diodea diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low gm/Id for the offset budget
+XMA4   diodeb diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks 4 x, slews C_I at turn-on
+XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS mirror, the same units
-XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sources the output
-XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* The 2 um mirrors put poles near 50 MHz, inside the loop of the amplifier
-* with C_I, which then rang. The load on cmc makes that node dominant.
-XCL    cmc    vss    cap_cmim w=20u l=20u $ 0.6 pF
+XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sources the output
+XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * -----------------------------------------------------------------------------
 * Wire loads

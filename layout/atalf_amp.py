@@ -80,14 +80,14 @@ CMFB = {
     "XMLP":  ("p",  1.0,  0.13, 1, "cmplate", "cmdelay", "vdd"),
     "XMLN":  ("n",  1.0,  0.13, 1, "cmplate", "cmdelay", "vss"),
     "XMA0":  ("p",  2.0,  1.0,  1, "cmtail",  "vbp",     "vdd"),
-    "XMA1":  ("p",  8.0,  1.0,  2, "diodea",  "sum",     "cmtail"),
-    "XMA2":  ("p",  8.0,  1.0,  2, "diodeb",  "vss",     "cmtail"),
-    "XMA3":  ("n",  2.0,  2.0,  1, "diodea",  "diodea",  "vss"),
-    "XMA4":  ("n",  2.0,  2.0,  1, "diodeb",  "diodeb",  "vss"),
-    "XMA5":  ("n",  2.0,  2.0,  4, "cmc",     "diodeb",  "vss"),
-    "XMA6":  ("n",  2.0,  2.0,  4, "mirror",  "diodea",  "vss"),
-    "XMA7":  ("p",  2.0,  2.0,  4, "mirror",  "mirror",  "vdd"),
-    "XMA8":  ("p",  2.0,  2.0,  4, "cmc",     "mirror",  "vdd"),
+    "XMA1":  ("p", 16.0,  0.5,  2, "diodea",  "sum",     "cmtail"),
+    "XMA2":  ("p", 16.0,  0.5,  2, "diodeb",  "vss",     "cmtail"),
+    "XMA3":  ("n",  2.0,  1.0,  1, "diodea",  "diodea",  "vss"),
+    "XMA4":  ("n",  2.0,  1.0,  1, "diodeb",  "diodeb",  "vss"),
+    "XMA5":  ("n",  2.0,  1.0,  4, "cmc",     "diodeb",  "vss"),
+    "XMA6":  ("n",  2.0,  1.0,  4, "mirror",  "diodea",  "vss"),
+    "XMA7":  ("p",  2.0,  1.0,  4, "mirror",  "mirror",  "vdd"),
+    "XMA8":  ("p",  2.0,  1.0,  4, "cmc",     "mirror",  "vdd"),
 }
 
 # name:   w     l     top end  bottom end
@@ -115,7 +115,6 @@ CAPACITORS = {
     "XCI2":  (10.0, "sum",     "cmc"),
     "XCI3":  (10.0, "sum",     "cmc"),
     "XCI4":  (10.0, "sum",     "cmc"),
-    "XCL":   (20.0, "cmc",     "vss"),
 }
 
 # -----------------------------------------------------------------------------
@@ -138,7 +137,7 @@ PAIR_QUAD = [
 # tied to the well.
 ROWS = [
     ("caps",  ["cc_array", "XRZP", "XRZN", "XRD", "XRDCM"]),
-    ("caps",  ["XCSINK", "XCCASC", "XCL", "XCD", "XCDCM", "XCFP", "XCFN"]),
+    ("caps",  ["XCSINK", "XCCASC", "XCD", "XCDCM", "XCFP", "XCFN"]),
     (None,    ["tap", "XMDRVSWP", "XMDRVSWP", "XMDRVSWP", "XMDRVSWP", "tap",
                "XMDRVSWN", "XMDRVSWN", "XMDRVSWN", "XMDRVSWN", "tap",
                "XMDRVP", "XMDRVN", "XMDRVN", "XMDRVP", "tap",
