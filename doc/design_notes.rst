@@ -130,29 +130,32 @@ whole-filter benches, is the intended fix and is open.
 The first cut's CMFB amplifier had an input offset of 5.2 mV sigma over 10
 seeds (``signoff sim signoff/atalf.toml cmfb_offset --corner tt --samples
 10``, schematic), against the 3.3 mV that the output common-mode budget
-allows. Its NMOS diodes and 4 x mirrors were 1 um long and ran at gm/Id 15 to
-17, above the pair's, so their mismatch reached the input with a gain above 1.
-The loads are now 2u/2u units, ten NMOS and eight PMOS, every one its own
-instance, and each side of the pair is two 8u/1u units. The pair's well is
-tied to vdd, which lifts the tail by about 50 mV and leaves the pair in
-saturation over the higher VGS of the slower loads (diode 0.40 V against a
-tail of 0.57 V at tt). The same run now gives 1.44 mV sigma, and 1.92 mV over
-30 seeds. The systematic offset fell from -4.9 mV to below 0.3 mV at the three
-corners. The ``cmfb_offset`` bench holds the amplifier on with atalf_bias,
-forces ``sum`` with a swept source and reads the level at which the
-amplifier's output current into cmc, held at vbp, is zero.
+allows, and a systematic offset of -4.9 mV. Its NMOS diodes and 4 x mirrors
+ran at gm/Id 15 to 17, above the pair's, so their mismatch reached the input
+with a gain above 1.
 
-The row judges the sigma over 10 seeds at tt rather than a bound on every
-seed, because the budget is a sigma and the systematic part is judged on its
-own in the ``cm`` row.
+Each side of the pair is now two 16u/0.5u units in weak inversion, with the
+well tied to vdd. The body effect lifts the tail (0.48 V at tt against 0.36 V
+on the diodes), which leaves room for loads at a lower gm/Id. The loads are
+2u/1u units, ten NMOS and eight PMOS, each its own instance. The same run
+gives 2.45 mV sigma (2.27 mV over 30 seeds), and the systematic offset is
++2.1, +1.6 and +2.8 mV at tt, slow_cold and fast_hot. Longer loads matched
+better (3u/3u units gave 1.44 mV) but made the common-mode loop ring
+(section 13).
+
+The ``cmfb_offset`` bench holds the amplifier on with atalf_bias, sweeps
+``sum`` with a source and reads the level at which the amplifier's output
+current into cmc, held at vbp, is zero. Its row judges the sigma over 10
+seeds at tt rather than a bound on every seed, because the budget is a sigma
+and the systematic part is judged in the ``cm`` row.
 
 12. Systematic common-mode error split by cause
 -----------------------------------------------
 
 The first cut's output common mode sat 34.9 mV (A1) and 20.6 mV (A2) above
 VDD/2 at tt (``signoff sim signoff/atalf.toml cm --corner tt --samples 0``).
-It was split with short runs of the same bench on scratch copies, changing
-one cause at a time. The runs below give the signed error of each op-amp.
+It was split with runs of the same bench on scratch copies, changing one
+cause at a time. The runs below give the signed error of each op-amp.
 
 =====================================================  ========  ========
 Run (cm, tt, first cut unless stated)                  A1 (mV)   A2 (mV)
@@ -165,57 +168,61 @@ Switches ideal at a 0.6 V threshold (scratch only)      +44.6     +16.9
 Both of the two above (scratch only)                    +17.2      +2.7
 =====================================================  ========  ========
 
-The error is linear in the plate switches' width: their channel charge gives
-+31.6 mV (A1) and +26.6 mV (A2) at 1 um. The amplifier's finite gain and
-speed add +18.5 and +13.2 mV, far above 1.5 times its static offset, because
-``sum`` has not returned to its offset when the plates leave it at the end of
-the phase. The rest, -15.2 and -19.2 mV, is the timing part: C_P and C_M take the
-outputs' level at the instant they leave reset as their VDD reference, while
-C_CM's drive gives the full VDD. In the cmratio bench the X switches, which
-close 1 ns earlier, had kicked the off outputs 20 to 35 mV below VDD through
-C_F at that instant. With ideal switches at a 0.6 V threshold the part
-changes sign, so it depends strongly on the switching instants. The op-amp's
-pull-ups and the clock order set it, not the CMFB.
+The error is linear in the plate switches' width, and their channel charge
+gives +31.6 mV (A1) and +26.6 mV (A2) at 1 um. The amplifier's finite gain
+and speed add +18.5 and +13.2 mV, far above 1.5 times its static offset,
+because ``sum`` has not returned to its offset when the plates leave it at
+the end of the phase. The rest, -15.2 and -19.2 mV, is the timing part. C_P
+and C_M take the outputs' level at the instant they leave reset as their VDD
+reference, while C_CM's drive gives the full VDD. In the cmratio bench the X
+switches, which close 1 ns earlier, had kicked the off outputs 20 to 35 mV
+below VDD through C_F at that instant. With ideal switches at a 0.6 V
+threshold this part changes sign, so it depends strongly on the switching
+instants. The op-amp's pull-ups and the clock order set it, not the CMFB.
 
-The CMFB now uses 0.3u/0.13u plate switches, the amplifier of section 11 and
-a 0.6 pF load on cmc (section 13). The cm bench then gives the errors below
-(``signoff sim signoff/atalf.toml cm --corner C --samples 0``, schematic).
+The CMFB now uses 0.3u/0.13u plate switches and the amplifier of section 11.
+The errors below come from the cm bench of this tree (first-cut op-amp) and
+from the cm bench of wt-benches 14d9265 with the op-amp of wt-opamp 78cfbb4
+(scratch merge, the last three samples).
 
-==========  ========  ========
-Corner      A1 (mV)   A2 (mV)
-==========  ========  ========
-tt            +4.9      -4.4
-slow_cold     -1.5      -6.6
-fast_hot     +19.0     +11.1
-==========  ========  ========
+=========================================  ==========  ========  ========
+Op-amp and run                             Corner      A1 (mV)   A2 (mV)
+=========================================  ==========  ========  ========
+first cut, this tree                       slow_cold     +1.9      -4.9
+78cfbb4, scratch merge                     tt            -3.2     -14.5
+=========================================  ==========  ========  ========
 
-The systematic part is under its 15 mV budget at tt and slow_cold. At
-fast_hot A1 is 4 mV over it, still within the 50 mV row, and the remaining
-cause there is not split yet.
+With the first-cut op-amp the systematic part is within its 15 mV budget.
+With the Miller op-amp A2 sits at the budget's edge at tt, and its cause
+there is not split yet.
 
-13. CM loop rang with the slower CMFB mirrors
----------------------------------------------
+13. CM loop rang with slower CMFB loads
+---------------------------------------
 
-With the offset fixed by 3u/3u loads, the common-mode loop oscillated in the
-whole filter: cmc swung between 0.03 and 0.69 V with a period near 35 ns and
-the output common mode read 592 mV from VDD/2 (``cm`` at tt, scratch copy).
-The long loads put the poles of the diode and mirror nodes near 26 and 50
-MHz, inside the loop that the amplifier closes around C_I. The runs below
-(``cm`` at tt, scratch copies, 0.3u plate switches where stated) show the way
-to a stable loop.
+With the offset first fixed by 3u/3u loads, the common-mode loop oscillated
+in the whole filter. cmc swung between 0.03 and 0.69 V with a period near 35
+ns, and the output common mode read 592 mV from VDD/2 (``cm`` at tt, scratch
+copy). The long loads put the poles of the diode and mirror nodes near 26
+and 50 MHz, inside the loop that the amplifier closes around C_I and the
+op-amp's common mode. The attempts below were run on scratch copies with the
+first-cut op-amp (``cm`` at tt, and the cm_ratio row from the cmratio bench
+of wt-benches 14d9265).
 
-==========================================================  ========  ========
-CMFB amplifier                                              A1 (mV)   A2 (mV)
-==========================================================  ========  ========
-3u/3u units, 4 x mirrors                                      592       597
-3u/3u units, 1 x mirrors                                      583       583
-2u/2u units, 2 x mirrors                                      229       229
-2u/2u units, 4 x mirrors (limit cycle of about 12 mV)          13.5      15.4
-2u/2u, 4 x, 0.3u switches, 0.29 pF on cmc                     13.0       4.0
-2u/2u, 4 x, 0.3u switches, 0.6 pF on cmc                       4.9       4.4
-==========================================================  ========  ========
+==================================================  ========  ========  =========
+CMFB amplifier                                      A1 (mV)   A2 (mV)   cm_ratio
+==================================================  ========  ========  =========
+3u/3u loads, 4 x mirrors                              592       597
+3u/3u loads, 1 x mirrors                              583       583
+2u/2u loads, 2 x mirrors                              229       229
+2u/2u loads, 4 x, limit cycle near 12 mV               13.5      15.4
+2u/2u, 4 x, 0.3u switches, 0.6 pF on cmc             +4.9      -4.4      0.88
+1.5u/1.5u, 16u/0.5u pair, 0.3u switches, slow_cold    -4        -10       0.35
+==================================================  ========  ========  =========
 
-A smaller mirror ratio lowers the amplifier's slew current at turn-on more
-than it lowers its gain, so it made the loop worse. The 0.6 pF load makes cmc
-the dominant node of the amplifier and its own loop. The 2u/2u units keep the
-offset at 1.44 mV sigma (section 11).
+The load on cmc settled the steady state but left the loop slow for large
+errors: from power-up the error alternated in sign for up to 20 cycles, and
+a kick of cmc decayed by only 0.88 a cycle against the 0.5 row. A smaller
+mirror ratio lowered the slew current at turn-on more than the gain, and made
+the loop worse. The loads were therefore kept at 1 um and the offset bought
+with the pair's gm/Id instead (section 11). From power-up the error then
+settles within 14 cycles at slow_cold.
