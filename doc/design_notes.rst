@@ -190,11 +190,14 @@ Op-amp and run                             Corner      A1 (mV)   A2 (mV)
 =========================================  ==========  ========  ========
 first cut, this tree                       slow_cold     +1.9      -4.9
 78cfbb4, scratch merge                     tt            -3.2     -14.5
+78cfbb4, scratch merge                     slow_cold     -9.7     -20.1
+78cfbb4, scratch merge                     fast_hot      -8.3     -17.4
 =========================================  ==========  ========  ========
 
-With the first-cut op-amp the systematic part is within its 15 mV budget.
-With the Miller op-amp A2 sits at the budget's edge at tt, and its cause
-there is not split yet.
+With the first-cut op-amp the systematic part is within its 15 mV budget,
+and the cm_ratio row reads 0.16 to 0.19 (cmratio of wt-benches 14d9265 at
+tt, scratch merge). With the Miller op-amp A2 sits 15 to 20 mV low at every
+corner, and its cause there is not split yet.
 
 13. CM loop rang with slower CMFB loads
 ---------------------------------------
@@ -226,3 +229,28 @@ mirror ratio lowered the slew current at turn-on more than the gain, and made
 the loop worse. The loads were therefore kept at 1 um and the offset bought
 with the pair's gm/Id instead (section 11). From power-up the error then
 settles within 14 cycles at slow_cold.
+
+14. CM loop with the Miller op-amp rings after a kick
+-----------------------------------------------------
+
+With the op-amp of wt-opamp 78cfbb4 the cm_ratio row fails (cmratio of
+wt-benches 14d9265 at tt, scratch merges, schematic). That op-amp sets its
+output common mode with 12u/0.5u PMOS on cmc, so cmc settles near 0.85 V
+instead of 0.4 V, and its common-mode gain from cmc is several times the
+first cut's. After a kick that lowers the output common mode by 200 mV, the
+error comes back in about two cycles and then overshoots by 80 mV, which the
+row reads as a ratio above 3. The attempts below change only the CMFB.
+
+===========================================  ============  =============
+CMFB                                         cm_ratio      power-up (mV)
+===========================================  ============  =============
+first cut                                    1 to 5.8      27 to 48
+section 11 (2u/1u loads, 16u/0.5u pair)      3.5 to 4.8    3 to 17
+the same, PMOS mirror of 4u/1u units         3.2 to 4.2    0.5 to 14
+the same as section 11, C_I of two units     1.3 to 19.9   13 to 25
+===========================================  ============  =============
+
+A faster integrator made the overshoot worse, so the loop with this op-amp
+needs less gain from cmc or a slower CMFB, which is a joint choice with the
+op-amp and is open. The CMFB of section 11 is kept, since it meets the row
+with the first-cut op-amp and is the best of the attempts with the new one.
