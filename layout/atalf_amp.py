@@ -121,7 +121,7 @@ CAPACITORS = {
 # Input pair quad and its cross-overs
 # -----------------------------------------------------------------------------
 # Each unit names the side its drain is wired to. The second row crosses over,
-# so each side has one unit in every quarter of the quad.
+# so both sides have their centroid at the middle of the quad.
 PAIR_QUAD = [
     [("XMINP", "foldp"), ("XMINP", "foldp"), ("XMINN", "foldn"), ("XMINN", "foldn"),
      ("XMINN", "foldn"), ("XMINN", "foldn"), ("XMINP", "foldp"), ("XMINP", "foldp")],
