@@ -192,12 +192,15 @@ first cut, this tree                       slow_cold     +1.9      -4.9
 78cfbb4, scratch merge                     tt            -3.2     -14.5
 78cfbb4, scratch merge                     slow_cold     -9.7     -20.1
 78cfbb4, scratch merge                     fast_hot      -8.3     -17.4
+e900c41, scratch merge                     tt            +6.2      -6.0
 =========================================  ==========  ========  ========
 
 With the first-cut op-amp the systematic part is within its 15 mV budget,
 and the cm_ratio row reads 0.16 to 0.19 (cmratio of wt-benches 14d9265 at
-tt, scratch merge). With the Miller op-amp A2 sits 15 to 20 mV low at every
-corner, and its cause there is not split yet.
+tt, scratch merge). With the Miller op-amp of 78cfbb4 A2 sat 15 to 20 mV
+low at every corner. With its successor e900c41, whose CM loads run in
+strong inversion, both errors are within the budget at tt, and the other
+corners are not run yet.
 
 13. CM loop rang with slower CMFB loads
 ---------------------------------------
@@ -252,5 +255,8 @@ the same as section 11, C_I of two units     1.3 to 19.9   13 to 25
 
 A faster integrator made the overshoot worse, so the loop with this op-amp
 needs less gain from cmc or a slower CMFB, which is a joint choice with the
-op-amp and is open. The CMFB of section 11 is kept, since it meets the row
-with the first-cut op-amp and is the best of the attempts with the new one.
+op-amp. The CMFB of section 11 is kept, since it meets the row with the
+first-cut op-amp and is the best of the attempts with the new one. With
+e900c41, whose CM loads are 8u/2u in strong inversion, the same run reads
+1.17 to 1.23 and 6 to 7 mV from power-up. The row is still missed there and
+stays open.
