@@ -260,3 +260,18 @@ first-cut op-amp and is the best of the attempts with the new one. With
 e900c41, whose CM loads are 8u/2u in strong inversion, the same run reads
 1.17 to 1.23 and 6 to 7 mV from power-up. The row is still missed there and
 stays open.
+
+15. Top-plate straps of the drawn MIM units
+-------------------------------------------
+
+The first drawing of atalf_amp failed the kit's deck with TM1.b and MIM.e
+(``signoff run signoff/atalf_amp.toml --only drc``). The strap that takes
+each MIM's top plate out on TopMetal1 was drawn flush with the plate as if
+the PCell's TopMetal1 were 0.04 um outside the MIM, which it is only for the
+10 um units. For 3.65, 5.8, 18 and 28.3 um units the PCell draws it 0.18 to
+0.57 um inside, so the strap left a notch of about 0.2 um at the plate's
+edge. The script now reads the PCell's own TopMetal1 box and runs the strap
+down from inside it at the same width. Two smaller slips in the same run
+were a 0.3 um wide source strip whose via pad missed the Metal1 area rule
+(M1.d), now padded to 0.29 x 0.36 um, and rppd units 0.8 um apart against the
+salicide block's 0.42 um spacing (Sal.b), now 1.2 um apart.
