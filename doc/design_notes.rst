@@ -272,6 +272,7 @@ the PCell's TopMetal1 were 0.04 um outside the MIM, which it is only for the
 0.57 um inside, so the strap left a notch of about 0.2 um at the plate's
 edge. The script now reads the PCell's own TopMetal1 box and runs the strap
 down from inside it at the same width. Two smaller slips in the same run
-were a 0.3 um wide source strip whose via pad missed the Metal1 area rule
-(M1.d), now padded to 0.29 x 0.36 um, and rppd units 0.8 um apart against the
+were the 0.3 um wide pull-up inverter device, whose short drain strip with
+its via pad missed the Metal1 area rule (M1.d) and now gets a 0.29 x 0.36 um
+pad, and rppd units 0.8 um apart against the
 salicide block's 0.42 um spacing (Sal.b), now 1.2 um apart.
