@@ -188,6 +188,7 @@ from the cm bench of wt-benches 14d9265 with the op-amp of wt-opamp 78cfbb4
 =========================================  ==========  ========  ========
 Op-amp and run                             Corner      A1 (mV)   A2 (mV)
 =========================================  ==========  ========  ========
+first cut, this tree                       tt           +15.5      +5.1
 first cut, this tree                       slow_cold     +1.9      -4.9
 78cfbb4, scratch merge                     tt            -3.2     -14.5
 78cfbb4, scratch merge                     slow_cold     -9.7     -20.1
@@ -195,8 +196,8 @@ first cut, this tree                       slow_cold     +1.9      -4.9
 e900c41, scratch merge                     tt            +6.2      -6.0
 =========================================  ==========  ========  ========
 
-With the first-cut op-amp the systematic part is within its 15 mV budget,
-and the cm_ratio row reads 0.16 to 0.19 (cmratio of wt-benches 14d9265 at
+With the first-cut op-amp the systematic part fell from 34.9 to 15.5 mV at
+tt, at the edge of its 15 mV budget, and the cm_ratio row reads 0.16 to 0.19 (cmratio of wt-benches 14d9265 at
 tt, scratch merge). With the Miller op-amp of 78cfbb4 A2 sat 15 to 20 mV
 low at every corner. With its successor e900c41, whose CM loads run in
 strong inversion, both errors are within the budget at tt, and the other
