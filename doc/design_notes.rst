@@ -197,9 +197,9 @@ e900c41, scratch merge                     tt            +6.2      -6.0
 =========================================  ==========  ========  ========
 
 With the first-cut op-amp the systematic part fell from 34.9 to 15.5 mV at
-tt, at the edge of its 15 mV budget, and the cm_ratio row reads 0.16 to 0.19 (cmratio of wt-benches 14d9265 at
-tt, scratch merge). With the Miller op-amp of 78cfbb4 A2 sat 15 to 20 mV
-low at every corner. With its successor e900c41, whose CM loads run in
+tt, at the edge of its 15 mV budget, and the cm_ratio row reads 0.16 to 0.19
+(cmratio of wt-benches 14d9265 at tt, scratch merge). With the Miller op-amp
+of 78cfbb4 A2 sat 15 to 20 mV low at every corner. With its successor e900c41, whose CM loads run in
 strong inversion, both errors are within the budget at tt, and the other
 corners are not run yet.
 
