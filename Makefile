@@ -8,7 +8,7 @@ CONFIG   := signoff/atalf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all response caps check-caps pytest test signoff bench crossings clean
+.PHONY: all response caps check-caps layout layout-plot pytest test signoff bench crossings clean
 
 # -----------------------------------------------------------------------------
 # Typical response
@@ -31,13 +31,27 @@ check-caps:
 	$(PYTHON) circuits/atalf_scnet_design.py --check
 
 # -----------------------------------------------------------------------------
+# Drawn op-amp with its CMFB
+# -----------------------------------------------------------------------------
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+KLAYOUT_RUN    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/atalf_amp.py
+
+layout:
+	$(KLAYOUT_RUN)
+
+# the committed picture of the layout
+layout-plot:
+	$(KLAYOUT_RUN) --png
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, whole, even after one has failed.
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \

@@ -21,12 +21,14 @@ XCI4  sum   cmc   cap_cmim w=10u l=10u
 * -----------------------------------------------------------------------------
 * Plate switches
 * -----------------------------------------------------------------------------
-XMRP  platep  onb   vss   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset to ground while off
-XMRM  platem  onb   vss   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRC  platecm onb   vss   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMJP  platep  on    sum   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ joined to the integrator while on
-XMJM  platem  on    sum   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMJC  platecm on    sum   vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Kept at 0.3 um: their channel charge set 32 mV of A1's 35 mV common-mode
+* error at 1 um.
+XMRP  platep  onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset to ground while off
+XMRM  platem  onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRC  platecm onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMJP  platep  on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ joined to the integrator while on
+XMJM  platem  on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMJC  platecm on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * -----------------------------------------------------------------------------
 * C_CM plate drive
@@ -44,15 +46,39 @@ XMLN  cmplate delay vss vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 * The input node sum has no DC path except the switch junctions, which hold it
 * near ground at the operating point. Its charge is the loop state, so it is
 * never reset.
-XMA0  tail  vbp   vdd   vdd   sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA, the reference itself
-XMA1  diodea sum  tail  tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ inverting input, gate near ground
-XMA2  diodeb vss  tail  tail  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reference input at ground
-XMA3  diodea diodea vss vss   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low density keeps the pair out of triode
-XMA4  diodeb diodeb vss vss   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMA5  cmc   diodeb vss  vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 4 x mirror, slews C_I at turn-on
-XMA6  mirror diodea vss vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XMA7  mirror mirror vdd vdd   sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMA8  cmc   mirror vdd  vdd   sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sources the output
+* The offset is set by the loads' gm/Id against the pair's. The pair runs
+* in weak inversion at 16u/0.5u a unit, and its well is tied to vdd, which
+* lifts the tail and leaves room for loads at a low gm/Id. Longer loads
+* would match better, but their poles made the common-mode loop ring.
+XMA0   tail   vbp    vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA, the reference itself
+
+* input pair, two units a side for a common centroid
+XMA1A  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ inverting input, weak inversion
+XMA1B  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMA2A  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ reference input at ground
+XMA2B  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* NMOS loads and 4 x mirrors, equal units
+XMA3   diodea diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low gm/Id for the offset budget
+XMA4   diodeb diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks 4 x, slews C_I at turn-on
+XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS mirror, the same units
+XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sources the output
+XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * -----------------------------------------------------------------------------
 * Wire loads
