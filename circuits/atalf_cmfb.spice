@@ -80,10 +80,5 @@ XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u
 XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-XW1   sum   vss   cparasitic c=5f
-XW2   cmc   vss   cparasitic c=10f
 
 .ends atalf_cmfb

@@ -107,18 +107,5 @@ XCCN     millern  outn     cap_cmim w=28.3u l=28.3u
 XRZP     millerp  firstp   vss           rppd w=1u l=3.6u b=0  $ about 1 kOhm, zero near the output pole
 XRZN     millern  firstn   vss           rppd w=1u l=3.6u b=0
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-XW1      tail     vss      cparasitic c=10f
-XW2      foldp    vss      cparasitic c=8f
-XW3      foldn    vss      cparasitic c=8f
-XW4      firstp   vss      cparasitic c=8f
-XW5      firstn   vss      cparasitic c=8f
-XW6      outp     vss      cparasitic c=15f
-XW7      outn     vss      cparasitic c=15f
-XW8      millerp  vss      cparasitic c=5f
-XW9      millern  vss      cparasitic c=5f
-XW10     casc     vss      cparasitic c=10f
 
 .ends atalf_opamp
