@@ -19,11 +19,14 @@ Vsignal signal 0 0
 * Each copy has its own bias and supply, the network with its switches at DC,
 * the op-amp that is on, and the filter's wire loads and output route. The
 * other op-amp's outputs sit at VDD, where its pull-ups hold them while it is
-* off, and its X nodes get ground through 1 GOhm. The differential loop is
+* off, and its X nodes get ground through 10 MOhm. The differential loop is
 * opened at the inputs of the on op-amp by series voltage injection, and its
-* X nodes get their level through 1 GOhm. A servo of gain 10 drives the CMFB
-* input node through 1 GOhm, which sets the output CM at DC and couples less
-* than 1e-3 of the loop signal above 10 MHz.
+* X nodes get their level through 10 MOhm. A servo of gain 10 drives the CMFB
+* input node through 10 MOhm, which sets the output CM at DC. Its error is
+* filtered by 1 ohm and 1 F, so it adds nothing to the loops above 1 Hz.
+* With 1 GOhm in these places the operating point of the gated Miller op-amp
+* failed every stepping method and fell back to a transient one with the
+* outputs latched near ground.
 *
 * The common-mode loop is found from the output CM impedance, once closed
 * and once with cmc held by 1 F: closed = open/(1 + T) (Blackman). Its
@@ -44,13 +47,15 @@ Xnet1  vddac vddac h1x1p h1x1n h1o1p h1o1n h1x2p h1x2n vddac vddac
 Xa11   h1ap h1an h1o1p h1o1n vddac 0 vbp1 vbn1 vbc1 vddac 0 atalf_amp
 Vinj1p h1ap  h1x1p dc 0 ac 0.5
 Vinj1n h1an  h1x1n dc 0 ac 0.5 180
-Rx1p   h1ap  xref1 1e9
-Rx1n   h1an  xref1 1e9
+Rx1p   h1ap  xref1 1e7
+Rx1n   h1an  xref1 1e7
 Vxref1 xref1 0     dc 0
-Rx2p   h1x2p 0     1e9
-Rx2n   h1x2n 0     1e9
-Eserv1 serv1 0     vol='10*((v(h1o1p) + v(h1o1n))/2 - v(oref1))'
-Rserv1 serv1 xa11.xcmfb.sum 1e9
+Rx2p   h1x2p 0     1e7
+Rx2n   h1x2n 0     1e7
+Eserv1 error1 0     vol='10*((v(h1o1p) + v(h1o1n))/2 - v(oref1))'
+Rlow1  error1 serv1 1
+Clow1  serv1 0 1
+Rserv1 serv1 xa11.xcmfb.sum 1e7
 Voref1 oref1 0     dc {vdd/2}
 Icm1p  0     h1o1p dc 0 ac 0.5
 Icm1n  0     h1o1n dc 0 ac 0.5
@@ -69,13 +74,15 @@ Xnet2  vinac vinac h2x1p h2x1n vddac vddac h2x2p h2x2n h2o2p h2o2n
 Xa22   h2ap h2an h2o2p h2o2n vddac 0 vbp2 vbn2 vbc2 vddac 0 atalf_amp
 Vinj2p h2ap  h2x2p dc 0 ac 0.5
 Vinj2n h2an  h2x2n dc 0 ac 0.5 180
-Rx3p   h2ap  xref2 1e9
-Rx3n   h2an  xref2 1e9
+Rx3p   h2ap  xref2 1e7
+Rx3n   h2an  xref2 1e7
 Vxref2 xref2 0     dc 0
-Rx4p   h2x1p 0     1e9
-Rx4n   h2x1n 0     1e9
-Eserv2 serv2 0     vol='10*((v(h2o2p) + v(h2o2n))/2 - v(oref2))'
-Rserv2 serv2 xa22.xcmfb.sum 1e9
+Rx4p   h2x1p 0     1e7
+Rx4n   h2x1n 0     1e7
+Eserv2 error2 0     vol='10*((v(h2o2p) + v(h2o2n))/2 - v(oref2))'
+Rlow2  error2 serv2 1
+Clow2  serv2 0 1
+Rserv2 serv2 xa22.xcmfb.sum 1e7
 Voref2 oref2 0     dc {vdd/2}
 Icm2p  0     h2o2p dc 0 ac 0.5
 Icm2n  0     h2o2n dc 0 ac 0.5

@@ -250,6 +250,7 @@ parameters of the last time point. A node that has not settled within the
 phase there (the folding node with the sinks in triode, R12) is a likely
 cause, not yet checked. The comparison stays open until opamp_op runs on the
 filter's network in both positions.
+
 16. Noise bench on the revised op-amp
 -------------------------------------
 
@@ -399,6 +400,7 @@ VDD/2, for the reason in note 19. A2 turns on with X at up to +0.67 V at
 slow_cold, where its pair's source would need more than the 1.08 V supply, so
 its tail is squeezed until X has settled. The headroom row is read at the end
 of the phase for that reason.
+
 21. CMFB amplifier offset from its NMOS mirrors
 -----------------------------------------------
 
