@@ -5,52 +5,19 @@ ATALF amp_cm: output common mode of the drawn op-amp in the filter
 
 * Only atalf_amp is a cell of its own configuration, so the other blocks
 * come in as files.
-.include circuits/atalf_filter.spice
 .include circuits/atalf_scnet.spice
 .include circuits/atalf_bias.spice
 .include circuits/atalf_vcm.spice
 .include circuits/atalf_clk.spice
 
-.param period = 125n
+.include benches/filter_fixture.inc
+
 .csparam vdd  = {vdd}
-.param ramp   = 1u
 
-* -----------------------------------------------------------------------------
-* Supply, enable, clocks
-* -----------------------------------------------------------------------------
-Vdd    vdd   0     PWL(0 0 {ramp} {vdd})
-* the receiver's clock driver shares the ramping supply
-Vck1   ck1   0     PULSE(0 1 1n 1n 1n 57.5n {period})
-Vck2   ck2   0     PULSE(0 1 63.5n 1n 1n 57.5n {period})
-Bphi1  phi1s 0     V = v(vdd) * v(ck1)
-Bphi2  phi2s 0     V = v(vdd) * v(ck2)
-Rphi1  phi1s phi1  100
-Rphi2  phi2s phi2  100
-
-* -----------------------------------------------------------------------------
-* Return-to-zero input
-* -----------------------------------------------------------------------------
-* no signal: the valid level is the common mode of vcm
-Vrtz   rtz   0     PULSE(0 1 65.5n 2n 2n 57.5n {period})
-Binp   vinps 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm))
-Binn   vinns 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm))
-Rinp   vinps vinp  500
-Rinn   vinns vinn  500
-
-* -----------------------------------------------------------------------------
-* Filter and its neighbours
-* -----------------------------------------------------------------------------
-Xdut   vinp vinn voutp voutn vcm phi1 phi2 vdd vdd 0 atalf_filter
-
-* next stage input capacitors and the neighbours on vcm
-XCloadp voutp 0 cap_cmim w=25.8u l=25.8u
-XCloadn voutn 0 cap_cmim w=25.8u l=25.8u
-XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
+* zero signal
+Vsignal signal 0 0
 
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-
-* the C_DC plate latch has no preferred state before the first p1d edge
-.nodeset v(xdut.xnet.hold)=0
 
 * Each op-amp's common mode is read 1 ns before its phase falls, in the last
 * 10 of 40 cycles. The worse of the two sets the figure.

@@ -3,46 +3,14 @@ ATALF op-amp operating point at the end of an on phase
 * opamp_op.sp : headroom, gain and switch overdrive of A1 and A2
 * =============================================================================
 
-.include circuits/atalf_filter.spice
+.include benches/filter_fixture.inc
 
-.param period = 125n
-.param ramp   = 1u
-.param cycles = 14
+.param cycles = 20
 .param read_time  = {ramp + cycles * period}
 .csparam read_time = {read_time}
 
-* -----------------------------------------------------------------------------
-* Supply and clocks
-* -----------------------------------------------------------------------------
-* The filter powers up from a supply ramp, as in the whole-filter benches.
-Vdd    vdd   0     PWL(0 0 {ramp} {vdd})
-Vck1   ck1   0     PULSE(0 1 1n 1n 1n 57.5n {period})
-Vck2   ck2   0     PULSE(0 1 63.5n 1n 1n 57.5n {period})
-Bphi1  phi1s 0     V = v(vdd) * v(ck1)
-Bphi2  phi2s 0     V = v(vdd) * v(ck2)
-Rphi1  phi1s phi1  100
-Rphi2  phi2s phi2  100
-
-* -----------------------------------------------------------------------------
-* Return-to-zero input at zero signal
-* -----------------------------------------------------------------------------
-Vrtz   rtz   0     PULSE(0 1 65.5n 2n 2n 57.5n {period})
-Binp   vinps 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm))
-Binn   vinns 0     V = v(vdd) - v(rtz) * (v(vdd) - v(vcm))
-Rinp   vinps vinp  500
-Rinn   vinns vinn  500
-
-* -----------------------------------------------------------------------------
-* Filter and its neighbours
-* -----------------------------------------------------------------------------
-Xdut   vinp vinn voutp voutn vcm phi1 phi2 vdd vdd 0 atalf_filter
-
-XCloadp voutp 0 cap_cmim w=25.8u l=25.8u
-XCloadn voutn 0 cap_cmim w=25.8u l=25.8u
-XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
-
-* the C_DC plate latch has no preferred state before the first p1d edge
-.nodeset v(xdut.xnet.hold)=0
+* zero signal
+Vsignal signal 0 0
 
 * device quantities read at the end of each on phase
 .save @n.xdut.xa1.xopamp.xminp.nsg13_lv_pmos[vds]

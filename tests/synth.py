@@ -31,13 +31,7 @@ def clock(periods, window):
 
 def rtz(values, window, edge=2e-9):
     """Signal at VDD that takes values[k] inside window of cycle k."""
-    points = []
-    for cycle, value in enumerate(values):
-        base = cycle * PERIOD
-        start, stop = window
-        points += [(base + start, SUPPLY), (base + start + edge, value),
-                   (base + stop, value), (base + stop + edge, SUPPLY)]
-    return points
+    return level(values, window, SUPPLY, edge)
 
 
 def resample(points, grid):
