@@ -66,7 +66,9 @@ CROSSINGS         := sweeps/crossings.toml
 CROSSING_CORNERS  := ss_hot ff_cold fast_hot_low slow_cold_high sf fs slow_cold_bcs fast_hot_wcs
 CROSSING_BENCHES  := opamp_op settle loop cmratio startup clkorder vcmdiv
 
-# One bench's corners run in turn, because they share its run folder.
+# One bench's corners run in turn, because they share its run folder. A
+# missed row makes signoff sim exit non-zero, so a run counts as failed only
+# when its log holds no figures.
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.md)
 	cat $^ > build/crossings/table.md
 	@echo "crossings: build/crossings/table.md"
@@ -75,11 +77,10 @@ build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice)
 	@mkdir -p build/crossings
 	@rm -f $@.part
 	@for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
 	    echo "## $* at $$corner" >> $@.part; \
-	    if $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; then \
-	        grep "^$* $$corner:" build/crossings/$*.$$corner.log >> $@.part; \
-	        echo >> $@.part; \
-	        cat build/signoff/crossings.sim.$*/spec/table.md >> $@.part; \
+	    if grep -q "^$* $$corner[ :]" build/crossings/$*.$$corner.log; then \
+	        grep "^$* $$corner[ :]\|^row " build/crossings/$*.$$corner.log >> $@.part; \
 	    else \
 	        echo "run failed, see build/crossings/$*.$$corner.log" >> $@.part; \
 	    fi; \

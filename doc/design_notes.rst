@@ -554,3 +554,34 @@ were the 0.3 um wide pull-up inverter device, whose short drain strip with
 its via pad missed the Metal1 area rule (M1.d) and now gets a 0.29 x 0.36 um
 pad, and rppd units 0.8 um apart against the
 salicide block's 0.42 um spacing (Sal.b), now 1.2 um apart.
+
+26. Operating point of the loop bench with the gated op-amp
+------------------------------------------------------------
+
+With the gated Miller op-amp the loop bench gave no figure at tt and
+slow_cold (`signoff sim signoff/atalf.toml loop --corner tt`, schematic). The
+operating point of the held copies failed gmin and source stepping and fell
+back to a transient one, which left both held op-amps with their outputs
+near 28 mV and V1 at 1.12 V, so no crossover was found. The copies' X nodes
+and the CM servo reached their levels through 1 GOhm, and the new op-amp's
+CM loop, closed at DC through the CMFB amplifier's gain, the servo and that
+resistor, was more than Newton's method could solve. With 10 MOhm in those
+places the operating point converges by dynamic gmin stepping at every
+corner. The servo's output is filtered by 1 ohm and 1 F, so the lower
+resistor adds no path to the loops in the AC analysis. The bench then reads
+a DM phase margin of 59.7 and 54.6 degrees and a CM phase margin of 69.9 and
+68.3 degrees at tt and slow_cold, and a DC gain of 73.3 to 73.5 dB at tt and
+76.1 dB at slow_cold, within 0.5 dB of opamp_op's end-of-phase figure.
+
+27. Headroom read before the common mode had settled
+----------------------------------------------------
+
+opamp_op first read the end-of-phase margins 14 cycles after a 1 us supply
+ramp, and gave 44.5 mV on A1's input pair at fast_hot against the 50 mV row
+(`signoff sim signoff/atalf.toml opamp_op --corner fast_hot`, commit
+564876c, schematic). The pair's margin follows the output common mode, which
+approaches its final value over about 20 cycles after the op-amps start
+switching (note 14). Read 14 cycles after a 0.25 us ramp the same margin was
+51.2 mV, and 20 cycles after it 54.8 mV. The bench now includes the shared
+whole-filter fixture, as amp_cm does, and reads 20 cycles after its 0.25 us
+ramp.

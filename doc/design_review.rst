@@ -17,7 +17,10 @@ corners named, made by the commands given in the last column.
 2. Findings
 -----------
 
-The table lists every finding with its fix and the run that covers it.
+The table lists every finding on the plan with its fix and the run that
+covers it. The results of R1 to R10 are those of the first cut (commit
+3cc8efd), and the later rows of section 3 give the present figures where the
+op-amp has changed since.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +122,184 @@ The table lists every finding with its fix and the run that covers it.
        buffers draw 28.9 uA against the 15 uA budget, because their stated
        loads alone take 25 uA.
 
+3. Findings on the first cut and on the revised op-amp
+------------------------------------------------------
 
-3. Runs
+The first cut was reviewed by reading its netlists and by short runs of its
+benches, and the revised op-amp plan by reading and hand calculation. The
+results below are from commit 564876c (the gated Miller op-amp, the CMFB with
+matched mirrors and the benches on the built network), and from commit
+35d753e for ``loop``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 24 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R11
+     - Compensation at the folding node passed cascode and load noise flat
+       to 200 MHz, 609 uV at tt.
+     - blocks noise
+     - Miller C_c of 1.2 pF to the first-stage output through a 1 kOhm rppd,
+       pair 64/0.5 um, first-stage current raised (design note 17). The
+       noise bench weights the 1/f part in band, scales the capacitors
+       once and reads the .noise components.
+     - ``noise`` at 85 C: 273.6, 263.7 and 286.4 uV at tt, slow_cold and
+       fast_hot (kT/C 133 to 147 uV), A1's pair 45%, sinks 24%, cascodes
+       0.3%, loads 9%. Known-answer test of A1's input-noise DC gain in
+       ``tests/test_noise.py``. Missed after three attempts, pending.
+   * - R12
+     - Fold sinks, cascodes and pair in triode at fast_hot, DC gain 28 dB.
+     - blocks settle, gain
+     - Sinks mirrored from a local cascoded diode at low density, cascode
+       gate from a replica, pair well at VDD (note 18).
+     - ``opamp_op`` (commit 1ee7409): DC gain at the end of a phase 73.1,
+       76.4 and 69.4 dB at tt, slow_cold and fast_hot, least VDS - VDSAT
+       65.9 mV (sinks), 60.9 mV (sinks) and 54.8 mV (A1's pair). Read
+       before the common mode had settled, fast_hot gave 44.5 mV (note
+       27).
+   * - R13
+     - Block benches retyped an old network.
+     - false figures
+     - settle and cmratio instantiate atalf_filter, loop holds atalf_scnet
+       with atalf_amp and atalf_bias (note 11).
+     - A search of ``benches/`` for cap_cmim finds only the next stage's
+       C_IN and the vcm neighbours.
+   * - R14
+     - The loop bench's operating point was not the switched one.
+     - false figures
+     - Held copies biased to the end-of-phase X and output CM of a short
+       whole-filter run (notes 13 and 26).
+     - DC gain of ``loop`` against ``opamp_op``: 73.3 against 73.1 dB at
+       tt, 76.1 against 76.4 dB at slow_cold, 70.0 against 69.4 dB at
+       fast_hot, within 3 dB.
+   * - R15
+     - A2's sampled CM loop was never checked.
+     - untested
+     - ``cmratio`` kicks each CMFB in its own run (note 12).
+     - Worst ratio 1.28, 9.12 and 0.75 at tt, slow_cold and fast_hot
+       against 0.5. The gated op-amp's CM gain overshoots after a kick
+       (note 24). Missed, pending. The zero start ends 6.9, 15.4 and
+       7.3 mV from VDD/2.
+   * - R16
+     - The settle bench started from a fallback operating point, and
+       turn-on was not listed.
+     - untested
+     - A 0.25 us supply ramp, turn-on, tail current and C_c change printed
+       in both positions.
+     - ``settle`` at tt: turn-on 37.1 / 40.0 ns (A1 / A2), tail current
+       63% of its final value 10 ns after the edge, C_c change 101 to
+       106 mV over the off phase, X at 302 / 468 mV at turn-on.
+   * - R17
+     - CMFB offset 6.7 mV sigma and a systematic 35 mV.
+     - blocks cm_mismatch
+     - Weak-inversion pair, 2u/1u mirror units, 0.3u plate switches; the
+       systematic part split into switch charge, amplifier gain and timing
+       (notes 21 and 22).
+     - ``cmfb_offset`` on 10 seeds at tt: 2.45 mV sigma. ``cm``: 6.2, 14.2
+       and 7.4 mV; on 10 seeds 15.6, 23.6 and 16.1 mV worst (row 50 mV).
+   * - R18
+     - The planted cm fault was gross and aimed at a long bench.
+     - weak fault
+     - One C_CM unit 10% small, aimed at the settle bench's cm_settle row.
+     - Clean cm_settle 5.7, 11.4 and 7.2 mV. The patched copy reads 65.7
+       and 55.0 mV (A1, A2) at tt (note 14).
+   * - R19
+     - Figures and plot were not tied to a run.
+     - documents
+     - Each table names its commit and run; the response plot was remade
+       from the tt response run of commit 564876c.
+     - README section 5.
+   * - R20
+     - THD was taken at 0.5 Vpp input, not output.
+     - costs margin
+     - Input raised to 0.53 Vpp, output swing printed, own row thd_swing.
+     - ``tone``: 0.530, 0.530 and 0.529 Vpp at the output, THD -97.2,
+       -92.5 and -90.6 dB.
+   * - R21
+     - No switch for a Miller C_c met the overdrive rule.
+     - blocks settle
+     - Every current path cut at a rail, V1 floats and follows the output
+       through C_c (note 20).
+     - ``settle``: C_c changes by 101 to 113 mV over the off phase, as the
+       plan expected, but restoring it through the first stage's CM loop
+       keeps settling at 34.0 / 50.5 ns (tt) and 47.1 / 60.4 ns
+       (slow_cold), met at fast_hot (35.3 / 39.2 ns). Missed after three
+       attempts (note 19), pending.
+   * - R22
+     - A2's tail is squeezed at turn-on at slow_cold.
+     - costs margin
+     - Headroom read at the end of the phase, turn-on printed.
+     - ``settle`` at slow_cold: X at 221 / 385 mV at turn-on (A1 / A2), tail
+       current 52% of its final value 10 ns after the edge, turn-on 36.9 /
+       32.9 ns.
+   * - R23
+     - The folding node's window for pair, sink and cascode.
+     - blocks headroom
+     - Replica of sink and cascode inside the cell (note 18).
+     - ``opamp_op`` on 10 seeds at tt (commit 564876c, read 14 cycles
+       after a 1 us ramp): least VDS - VDSAT 52.0 to 80.2 mV over the 20
+       values (sigma 8.1 mV), always on a sink, DC gain 72.7 to 73.8 dB.
+       The row has no seeds, so CI does not run this case.
+   * - R24
+     - Lower sink VDSAT raises the noise.
+     - blocks noise
+     - Loads in strong inversion, fold current two units.
+     - ``noise``: n_f 2.2 to 2.3 from the shares above (budget 2).
+   * - R25
+     - The noise budget was set at tt, not at the capacitor corner.
+     - costs margin
+     - Budget stated at the worst corner.
+     - ``noise``: worst 286.4 uV at fast_hot, where cap_cmim bcs has 10%
+       less capacitance.
+
+4. Corner crossings
+-------------------
+
+The block benches were run once at eight crossings of the specification's
+ranges, outside CI, by ``make crossings`` on commit 1ee7409 (schematic).
+Each crossing is a corner of ``sweeps/crossings.toml``: ss_hot (ss, 1.08 V,
+85 C, wcs passives), ff_cold (ff, 1.32 V, -40 C, bcs), fast_hot_low (ff,
+1.08 V, 85 C, bcs), slow_cold_high (ss, 1.32 V, -40 C, wcs), sf and fs (1.2 V,
+27 C, typical passives), slow_cold_bcs (ss, 1.08 V, -40 C, bcs) and
+fast_hot_wcs (ff, 1.32 V, 85 C, wcs). The table gives the worse of A1 and A2
+where a bench prints both, and marks a miss with an asterisk.
+
+.. table::
+
+   ====================  ========  ========  ============  ==============  ========  ========  =============  ============
+   row (limit)           ss_hot    ff_cold   fast_hot_low  slow_cold_high  sf        fs        slow_cold_bcs  fast_hot_wcs
+   ====================  ========  ========  ============  ==============  ========  ========  =============  ============
+   headroom (50 mV)      71.3      58.4      33.9 *        67.5            75.3      57.2      67.2           66.1
+   DC gain (60 dB)       69.2      77.2      66.1          79.0            73.3      73.2      74.6           70.7
+   overdrive (300 mV)    583       901       715           773             712       726       535            956
+   settling (40 ns)      52.1 *    42.7 *    44.2 *        53.9 *          51.0 *    50.1 *    46.6 *         49.2 *
+   CM at sampling (50)   11.9      5.0       5.0           5.0             4.9       6.3       8.0            5.5
+   DM margin (45 deg)    61.1      57.0      62.9          56.1            60.1      59.5      54.3           63.9
+   CM margin (45 deg)    66.6      71.3      65.1          71.6            68.5      69.9      65.1           73.0
+   CM ratio (0.5)        3.14 *    0.87 *    0.75 *        4.94 *          2.68 *    1.13 *    0.80 *         6.56 *
+   zero start (50 mV)    15.1      5.9       5.4           7.6             6.7       7.1       9.4            5.6
+   start-up (4 uA)       9.41      9.50      13.37         6.77            9.75      9.51      7.84           11.16
+   start-up ratio        0.996     0.988     0.999         0.975           0.992     0.990     0.994          0.993
+   non-overlap (2 ns)    3.65      3.81      3.72          3.79            3.80      3.67      3.72           3.76
+   phase delay (0.5 ns)  1.47      0.67      1.12          0.84            1.00      0.94      1.15           0.91
+   ====================  ========  ========  ============  ==============  ========  ========  =============  ============
+
+The divider (vcmdiv) holds vcm within 1 mV of VDD/2 at every crossing. The
+settling and CM ratio misses are those of the three corners (pending). The
+one new miss is the input pair's margin at fast_hot_low, 33.9 mV on A1's
+pair, against 54.8 mV at fast_hot (1.32 V). Its cause has not been
+analysed yet. It is listed in ``signoff/pending`` as crossing_headroom and is
+not mended.
+
+5. Runs
 -------
 
-Every result above is from the schematic with estimated wire loads, made by
-``signoff sim signoff/atalf.toml BENCH --corner CORNER`` with the circuits of
-this revision, one bench at one corner per run. The benches bias the op-amps
-from the IP's own atalf_bias block.
+Every result above is from the schematic with estimated wire loads outside
+the drawn op-amp, made by ``signoff sim signoff/atalf.toml BENCH --corner
+CORNER``, one bench at one corner per run, on the commits named. The benches
+bias the op-amps from the IP's own atalf_bias block.

@@ -29,58 +29,108 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one block a file.
 
 The capacitor section of `atalf_scnet.spice` is typed by `circuits/atalf_scnet_design.py`, which solves the network for a 500 kHz corner with 251.7 fF cap_cmim units (`make caps` writes it, `make check-caps` confirms the committed file). The rest of every netlist is hand-written.
 
-## 2. Results
+## 2. Pins
 
-The table lists the figures of this first cut. Every figure is from the schematic with estimated wire loads, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` (one bench at one corner a run) on this revision. The mismatch row is from the whole `signoff run` of CI, whose other figures are the same as these. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
+The filter top `atalf_filter` has the pins below.
 
-| row | limit | tt | slow_cold | fast_hot | status |
+| pin | direction | function |
+|---|---|---|
+| vinp, vinn | input | differential return-to-zero input, valid in phase 2 and at VDD in phase 1, from the preceding stage through its own source impedance |
+| voutp, voutn | output | differential return-to-zero output of A2, valid in phase 2 and at VDD in phase 1 |
+| vcm | output | VDD/2 from the rppd divider, for the preceding stage and the sampling ADC |
+| phi1, phi2 | input | two-phase non-overlapping clock, 8 MHz, rail to rail |
+| en | input | high enables bias, divider and clock buffers |
+| vdd, vss | supply | 1.2 V core supply and ground |
+
+## 3. Operating conditions
+
+The figures in section 5 hold under the conditions below, which every bench applies.
+
+| quantity | condition |
+|---|---|
+| supply | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | -40 to 85 C |
+| clock | 8 MHz, each phase 59.5 ns high with 1 ns edges through 100 ohm, 3 ns non-overlap |
+| input | valid from the start of phase 2 until 2 ns after phi2 falls, then a 2 ns edge to VDD through 500 ohm |
+| input common mode | vcm |
+| load on each output | 1 pF (the next stage's C_IN) and the vcm neighbours |
+| corners | tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 85 C, bcs passives) |
+
+## 4. Status of the blocks
+
+The table gives the state of each block in this revision. A drawn block is checked by `signoff run signoff/atalf_amp.toml` (the kit's KLayout deck with its latch-up rules, Magic and netgen LVS, capacitance extraction).
+
+| block | schematic | drawn | DRC | LVS | extracted netlist simulated |
 |---|---|---|---|---|---|
-| -3 dB frequency (kHz) | 460 to 540 | 498.6 | 498.8 | 484.0 | met |
-| gain at 50 kHz (dB) | -0.5 to 0.5 | -0.015 | -0.012 | -0.203 | met |
-| attenuation at 2 MHz (dB) | at least 20, tt | 22.50 | 22.50 | 22.58 | met |
-| tone gain at 100 kHz (dB) | -0.5 to 0.5 | -0.020 | -0.017 | -0.224 | met |
-| THD, 100 kHz, 0.5 Vpp (dB) | at most -50 | -98.2 | -99.2 | -79.2 | met on the schematic |
-| power (mW) | at most 1.0, tt | 0.762 | 0.473 | 1.207 | met |
-| output noise, 85 C, estimate (uV rms) | at most 250 | 609 | 763 | 539 | missed |
-| output CM error (mV) | at most 50 | 34.9 | 20.2 | 22.4 | met |
-| output CM error, 10 seeds (mV) | at most 50 | 52.1 | 39.2 | 41.6 | missed at tt |
-| settling to 0.1%, A1 / A2 (ns) | at most 40 | 26.4 / 22.3 | 31.0 / 28.1 | 73.2 / 43.2 | missed at fast_hot |
-| DM phase margin, A1 / A2 (deg) | at least 45 | 84.5 / 82.7 | 85.9 / 84.7 | 74.2 / 70.1 | met |
-| CM phase margin (deg) | at least 45 | 70.1 | 68.0 | 72.0 | met |
-| bias start-up, 0.1 and 100 us ramps (uA) | at least 4 | 9.99 | 6.13 | 15.41 | met |
-| model corner against transistors (%) | at most 3 | no model yet | | | pending |
+| atalf_amp (op-amp with CMFB) | yes | yes, 161.1 x 377.2 um | 0 errors | match, 92 devices | in its own configuration (amp_cm, both positions); not yet in the filter's benches |
+| atalf_scnet | yes | no | | | |
+| atalf_bias | yes | no | | | |
+| atalf_clk | yes | no | | | |
+| atalf_vcm | yes | no | | | |
 
-The table below gives the project's own rows, from the same runs.
+The op-amp is a PMOS-input folded cascode with an NMOS common-source second stage, Miller compensated from each output to the first-stage output through an rppd nulling resistor. While it is off, every current path is cut at a rail (tail and loads by PMOS at VDD, fold sinks and second stage by NMOS at ground), so no switch sits at a mid-rail node. The cascode gate comes from a sink and cascode replica inside the cell. The CMFB is a switched-capacitor integrator whose output `cmc` drives half of the first-stage loads. The layout (doc/plots/layout.png, written by `make layout-plot`) places the input pair as a common-centroid quad with dummies, interdigitates sinks, loads and replica, and draws the compensation and CMFB capacitors as unit arrays with a ring of dummies.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| CM error ratio a cycle after a cmc kick | at most 0.5 | 0.188 | 0.177 | 0.263 |
-| CM error 40 cycles after a 0 V start (mV) | at most 50 | 25.9 | 28.5 | 15.6 |
-| start-up reading over the one 50 us later | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
-| input move at the sampling switch (% of step) | at most 0.1 | 1.2e-6 | 4.8e-8 | 5.6e-5 |
-| smallest op-amp switch overdrive (mV) | at least 300 | 539 | 434 | 624 |
-| clock non-overlap (ns) | at least 2 | 3.49 | 3.41 | 3.57 |
-| delay of the delayed phases (ns) | at least 0.5 | 1.06 | 1.27 | 0.96 |
+## 5. Results
 
-The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run above and `python3 doc/plots/plot_response.py RUN_FOLDER`).
+The first table lists the specification's rows. Every figure is from the schematic of commit 564876c with estimated wire loads outside atalf_amp, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` with one bench at one corner a run (`loop` from commit 35d753e, and `opamp_op` from commit 1ee7409, the benches changed after it). The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
 
-Rows that are not met stand in `signoff/pending` with their reasons. The layout of the op-amp, the real-number model and the crossing sweep are not built yet, so the THD and settling rows are judged on the schematic and not on an extracted op-amp.
+| row | bench | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| -3 dB frequency (kHz) | response | 460 to 540 | 499.8 | 498.3 | 498.3 | met |
+| gain at 50 kHz (dB) | response | -0.5 to 0.5 | -0.002 | 0.005 | -0.017 | met |
+| attenuation at 2 MHz (dB) | response | at least 20, tt | 22.50 | | | met |
+| tone gain at 100 kHz (dB) | tone | -0.5 to 0.5 | -0.006 | 0.001 | -0.022 | met |
+| THD, 100 kHz, 0.53 Vpp output (dB) | tone | at most -50 | -97.2 | -92.5 | -90.6 | met on the schematic |
+| power (mW) | tone | at most 1.0, tt | 0.924 | | | met |
+| output noise, 85 C, estimate (uV rms) | noise | at most 250 | 273.6 | 263.7 | 286.4 | missed |
+| output CM error (mV) | cm | at most 50 | 6.2 | 14.2 | 7.4 | met |
+| output CM error, 10 seeds (mV) | cm | at most 50 | 15.6 | 23.6 | 16.1 | met |
+| settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 34.0 / 50.5 | 47.1 / 60.4 | 35.3 / 39.2 | missed at tt and slow_cold |
+| DM phase margin, A1 / A2 (deg) | loop | at least 45 | 63.1 / 59.7 | 58.8 / 54.6 | 66.2 / 63.6 | met |
+| CM phase margin (deg) | loop | at least 45 | 69.9 | 68.3 | 69.4 | met |
+| bias start-up, 0.1 and 100 us ramps (uA) | startup | at least 4 | 9.63 | 5.85 | 14.96 | met |
+| model corner against transistors (%) | model | at most 3 | no model yet | | | pending |
 
-## 3. Use
+The project's own rows come from the same runs.
 
-`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz). `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), and runs `signoff run signoff/atalf.toml`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner.
+| row | bench | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| CM error ratio a cycle after a cmc kick | cmratio | at most 0.5 | 1.28 | 9.12 | 0.75 | missed |
+| CM error after a 0 V start (mV) | cmratio | at most 50 | 6.9 | 15.4 | 7.3 | met |
+| CM error at the last sampling instant (mV) | settle | at most 50 | 5.7 | 11.4 | 7.2 | met |
+| THD tone output swing (Vpp) | tone | at least 0.5 | 0.530 | 0.530 | 0.529 | met |
+| least VDS - VDSAT of the signal path (mV) | opamp_op | at least 50 | 65.9 | 60.9 | 54.8 | met |
+| op-amp DC gain at the end of a phase (dB) | opamp_op | at least 60 | 73.1 | 76.4 | 69.4 | met |
+| smallest op-amp switch overdrive (mV) | opamp_op | at least 300 | 744 | 535 | 957 | met |
+| CMFB input offset, sigma of 10 seeds (mV) | cmfb_offset | at most 3.3, tt | 2.45 | | | met |
+| start-up reading over the one 50 us later | startup | 0.95 to 1.05 | 0.991 | 0.977 | 0.998 | met |
+| input move at the sampling switch (% of step) | response | at most 0.1 | 1.1e-6 | 3.9e-8 | 5.5e-5 | met |
+| clock non-overlap (ns) | clkorder | at least 2 | 3.73 | 3.71 | 3.77 | met |
+| delay of the delayed phases (ns) | clkorder | at least 0.5 | 0.97 | 1.17 | 0.90 | met |
 
-The project needs the sign-off command `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
+The drawn op-amp's own row is judged on its extracted netlist in both positions of the whole filter (`signoff run signoff/atalf_amp.toml` on commit 564876c, and `signoff sim signoff/atalf_amp.toml amp_cm --corner tt` on commit 1ee7409 with the shared fixture): the worst output CM error over the last ten sampling instants is 27.4, 23.6 and 24.0 mV at tt, slow_cold and fast_hot, and 27.5 mV at tt with the fixture (limit 50 mV).
 
-The whole-filter benches are the slow ones. One run of `response` (150 clock periods) took about 8.7 minutes of wall time on one core, `tone` (126 periods) about 7 minutes, `cm` (60 periods) about 3.4 minutes, `cmratio` 3.3 minutes, `settle` 50 seconds, and `opamp_op`, `loop`, `noise`, `startup` and `clkorder` seconds each (schematic runs at tt while other runs shared the eight cores). A whole `signoff run` holds about 190 CPU-minutes, most of it the 30 mismatch samples of `cm`, and signoff spreads it over the cores. The whole `.ci/run` took 1686 s (28 minutes) on eight cores, in a fresh clone with an empty HOME, and ended SIGNOFF OPEN.
+The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run above, remade by `python3 doc/plots/plot_response.py build/pre/response.tt/spec/response/tt`, which needs matplotlib).
 
-## 4. Files
+`signoff/pending` holds both the rows that are not met, each with its best figure and reason, and the parts that are not built yet: the real-number model and its fault, and the extracted op-amp in the filter's own benches. The THD and settling rows are therefore judged on the schematic and not on the extracted op-amp.
+
+## 6. Use
+
+`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz), and takes about four minutes. `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), draws the op-amp (`make layout`, which writes `build/layout/atalf_amp.gds`) and runs `signoff run` on each configuration in `signoff/`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner. Each run leaves its figures in `build/signoff/CONFIG.sim.BENCH/spec/` (`table.md`, `values.csv`) and each run's deck and log beside them; `signoff run` leaves `build/signoff/CONFIG/report.json`. `make crossings` runs the block benches at eight corner crossings outside CI and writes `build/crossings/table.md`.
+
+The project needs the sign-off command `signoff`, ngspice, KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
+
+The whole-filter benches are the slow ones. At tt on the schematic one run of `tone` (the specification's 120 periods) takes about 7.5 minutes of CPU, `response` about 4, `cmratio` about 4, `loop` about 3, `cm` (26 periods) about 1.5 and `settle` about 1.5, and the others a minute or less (design note 14). The CI run's wall and CPU times are given below.
+
+## 7. Files
 
 | folder | contents |
 |---|---|
 | circuits/ | the blocks, and the capacitor design script |
-| benches/ | ngspice testbenches, one per figure group |
+| layout/ | the klayout.db script that draws atalf_amp |
+| benches/ | ngspice testbenches, one per figure group, and the whole-filter fixture |
 | measure/ | Python measurements that the benches call (sampling, spectrum, response, common mode, noise estimate) |
 | tests/ | measurement tests (`cases/` holds their input files, `faults/` the planted faults) |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| signoff/ | the locked limits, the sign-off configurations of the filter and of the drawn op-amp, and the pending list |
+| sweeps/ | the corner crossings run by `make crossings` |
 | doc/ | design review, design notes and plots |
