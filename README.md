@@ -72,7 +72,7 @@ The op-amp is a PMOS-input folded cascode with an NMOS common-source second stag
 
 ## 5. Results
 
-The first table lists the specification's rows. Every figure is from the schematic of commit 564876c with estimated wire loads outside atalf_amp, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` with one bench at one corner a run (`loop` from commit 35d753e, and `opamp_op` from commit 1ee7409, the benches changed after it). The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
+The first table lists the specification's rows. CI's `signoff run` of commit f768513 gave the same figures. Every figure is from the schematic of commit 564876c with estimated wire loads outside atalf_amp, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` with one bench at one corner a run (`loop` from commit 35d753e, and `opamp_op` from commit 1ee7409, the benches changed after it). The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The measured sampled response at tt lies on the ideal capacitor network's (doc/p
 
 The project needs the sign-off command `signoff`, ngspice, KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-The whole-filter benches are the slow ones. At tt on the schematic one run of `tone` (the specification's 120 periods) takes about 7.5 minutes of CPU, `response` about 4, `cmratio` about 4, `loop` about 3, `cm` (26 periods) about 1.5 and `settle` about 1.5, and the others a minute or less (design note 14). The CI run's wall and CPU times are given below.
+The whole-filter benches are the slow ones. At tt on the schematic one run of `tone` (the specification's 120 periods) takes about 7.5 minutes of CPU, `response` about 4, `cmratio` about 4, `loop` about 3, `cm` (26 periods) about 1.5 and `settle` about 1.5, and the others a minute or less (design note 14). The whole `.ci/run` of commit f768513 took 1642 s (27 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 171 CPU-minutes. That misses the aim of 150 CPU-minutes: the 33 runs of `cm` (10 seeds at each corner) take about 47 of them, `tone` about 22, and `amp_cm` on the extracted op-amp about 18. On two cores the same run needs at least 86 minutes. It ended SIGNOFF OPEN for `signoff/atalf.toml` (22 of 26 rows met, the other four in `signoff/pending`, the planted CMFB fault caught) and SIGNOFF PASS for `signoff/atalf_amp.toml`.
 
 ## 7. Files
 
