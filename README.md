@@ -72,7 +72,7 @@ The op-amp is a PMOS-input folded cascode with an NMOS common-source second stag
 
 ## 5. Results
 
-The first table lists the specification's rows. CI's `signoff run` of commit f768513 gave the same figures. Every figure is from the schematic of commit 564876c with estimated wire loads outside atalf_amp, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER` with one bench at one corner a run (`loop` from commit 35d753e, and `opamp_op` from commit 1ee7409, the benches changed after it). The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
+The first table lists the specification's rows. CI's `signoff run` of commit f768513 gave the same figures. Every figure is from the schematic of commit 564876c with estimated wire loads outside atalf_amp, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER --out build/pre/BENCH.CORNER` with one bench at one corner a run (`loop` from commit 35d753e, and `opamp_op` from commit 1ee7409, the benches changed after it). The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The project's own rows come from the same runs.
 
 The drawn op-amp's own row is judged on its extracted netlist in both positions of the whole filter (`signoff run signoff/atalf_amp.toml` on commit 564876c, and `signoff sim signoff/atalf_amp.toml amp_cm --corner tt` on commit 1ee7409 with the shared fixture): the worst output CM error over the last ten sampling instants is 27.4, 23.6 and 24.0 mV at tt, slow_cold and fast_hot, and 27.5 mV at tt with the fixture (limit 50 mV).
 
-The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run above, remade by `python3 doc/plots/plot_response.py build/pre/response.tt/spec/response/tt`, which needs matplotlib).
+The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run above, remade by `python3 doc/plots/plot_response.py RUN_FOLDER` with that run's folder `build/pre/response.tt/spec/response/tt`, which needs matplotlib).
 
 `signoff/pending` holds both the rows that are not met, each with its best figure and reason, and the parts that are not built yet: the real-number model and its fault, and the extracted op-amp in the filter's own benches. The THD and settling rows are therefore judged on the schematic and not on the extracted op-amp.
 
