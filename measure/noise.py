@@ -239,14 +239,18 @@ def output_noise(caps, kelvin, opamp_white, opamp_flicker=None, rate=RATE, band=
         "q1": 2 * charge_variance(caps["switched_x1"], kelvin) / (rate / 2) * np.trapezoid(weight["q1"], frequency),
         "q2": 2 * charge_variance(caps["switched_x2"], kelvin) / (rate / 2) * np.trapezoid(weight["q2"], frequency),
     }
+    flicker = 0.0
     for position, source in (("a1", "v1"), ("a2", "v2")):
         density = opamp_white[position] * beta[position] ** 2 / (rate / 2) * np.ones_like(frequency)
+        power[source] = np.trapezoid(density * weight[source], frequency)
         if opamp_flicker is not None:
             flicker_frequency, flicker_density = opamp_flicker[position]
-            density = density + in_band(flicker_frequency, flicker_density, frequency) * beta[position] ** 2
-        power[source] = np.trapezoid(density * weight[source], frequency)
+            density = in_band(flicker_frequency, flicker_density, frequency) * beta[position] ** 2
+            part = np.trapezoid(density * weight[source], frequency)
+            power[source] += part
+            flicker += part
     return {"ktc": power["q1"] + power["q2"], "opamp": power["v1"] + power["v2"],
-            "a1": power["v1"], "a2": power["v2"]}
+            "a1": power["v1"], "a2": power["v2"], "flicker": flicker}
 
 
 # -----------------------------------------------------------------------------
@@ -268,13 +272,12 @@ def main():
     parts = output_noise(caps, kelvin, {position: result["white"] for position, result in opamp.items()},
                          {position: (result["frequency"], result["flicker"])
                           for position, result in opamp.items()})
-    flicker_free = output_noise(caps, kelvin, {position: result["white"] for position, result in opamp.items()})
     total = parts["ktc"] + parts["opamp"]
     figures = [
         ("out_uvrms", math.sqrt(total) * 1e6),
         ("ktc_uvrms", math.sqrt(parts["ktc"]) * 1e6),
         ("opamp_uvrms", math.sqrt(parts["opamp"]) * 1e6),
-        ("opamp_flicker_uvrms", math.sqrt(max(parts["opamp"] - flicker_free["opamp"], 0.0)) * 1e6),
+        ("opamp_flicker_uvrms", math.sqrt(parts["flicker"]) * 1e6),
     ]
     for position, result in opamp.items():
         figures.append((f"opamp_{position}_uvrms", math.sqrt(parts[position]) * 1e6))
