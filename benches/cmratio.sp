@@ -21,10 +21,10 @@ ATALF common-mode error ratio per cycle in both integrator positions
 Vsignal signal 0 0
 
 * A1 is off in phase 2, A2 in phase 1
-Ikick11 0 xdut.xa1.xcmfb.sum PULSE(0 {-qkick/10n} {28*period + 70n} 0.5n 0.5n 9.5n 1 1)
-Ikick21 0 xdut.xa2.xcmfb.sum PULSE(0 {-qkick/10n} {37*period + 8n}  0.5n 0.5n 9.5n 1 1)
-Ikick12 0 xdut.xa1.xcmfb.sum PULSE(0 {qkick/10n}  {46*period + 70n} 0.5n 0.5n 9.5n 1 1)
-Ikick22 0 xdut.xa2.xcmfb.sum PULSE(0 {qkick/10n}  {55*period + 8n}  0.5n 0.5n 9.5n 1 1)
+Ikick11 0 xdut.xa1.xcmfb_sum PULSE(0 {-qkick/10n} {28*period + 70n} 0.5n 0.5n 9.5n 1 1)
+Ikick21 0 xdut.xa2.xcmfb_sum PULSE(0 {-qkick/10n} {37*period + 8n}  0.5n 0.5n 9.5n 1 1)
+Ikick12 0 xdut.xa1.xcmfb_sum PULSE(0 {qkick/10n}  {46*period + 70n} 0.5n 0.5n 9.5n 1 1)
+Ikick22 0 xdut.xa2.xcmfb_sum PULSE(0 {qkick/10n}  {55*period + 8n}  0.5n 0.5n 9.5n 1 1)
 
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 

@@ -55,7 +55,7 @@ Rx2n   h1x2n 0     1e7
 Eserv1 error1 0     vol='10*((v(h1o1p) + v(h1o1n))/2 - v(oref1))'
 Rlow1  error1 serv1 1
 Clow1  serv1 0 1
-Rserv1 serv1 xa11.xcmfb.sum 1e7
+Rserv1 serv1 xa11.xcmfb_sum 1e7
 Voref1 oref1 0     dc {vdd/2}
 Icm1p  0     h1o1p dc 0 ac 0.5
 Icm1n  0     h1o1n dc 0 ac 0.5
@@ -82,7 +82,7 @@ Rx4n   h2x1n 0     1e7
 Eserv2 error2 0     vol='10*((v(h2o2p) + v(h2o2n))/2 - v(oref2))'
 Rlow2  error2 serv2 1
 Clow2  serv2 0 1
-Rserv2 serv2 xa22.xcmfb.sum 1e7
+Rserv2 serv2 xa22.xcmfb_sum 1e7
 Voref2 oref2 0     dc {vdd/2}
 Icm2p  0     h2o2p dc 0 ac 0.5
 Icm2n  0     h2o2n dc 0 ac 0.5
@@ -112,6 +112,9 @@ XL2N   h2vn  0 cap_cmim w=25.8u l=25.8u
 * 1, found on a fine log grid and interpolated in dB. Phase margin is 180
 * degrees plus the phase there, wrapped into -180 to 180 degrees.
 .control
+* The levels need a few tenths of a mV, which reltol 1e-3 gives (design note
+* 28); the loops are taken at the kit's 1e-4 again.
+option reltol=1e-3
 tran 2n 2.53u 0 10n
 let t1 = 19*period + 59e-9
 let t2 = 19*period + 121e-9
@@ -133,6 +136,7 @@ alter @vxref2[dc] = $x2level
 alter @voref2[dc] = $o2level
 
 * closed loops, then cmc held
+option reltol=1e-4
 ac dec 100 1k 3g
 let zc1 = (v(h1o1p) + v(h1o1n))/2
 let zc2 = (v(h2o2p) + v(h2o2n))/2

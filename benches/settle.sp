@@ -65,94 +65,83 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d)
 + v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d)
-+ v(xdut.xa1.xopamp.millerp) v(xdut.xa1.xopamp.millern)
-+ v(xdut.xa2.xopamp.millerp) v(xdut.xa2.xopamp.millern)
-+ @n.xdut.xa1.xopamp.xmtail.nsg13_lv_pmos[ids] @n.xdut.xa2.xopamp.xmtail.nsg13_lv_pmos[ids]
++ v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern)
++ v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern)
++ v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw)
++ v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
 
 * -----------------------------------------------------------------------------
 * Measurements
 * -----------------------------------------------------------------------------
+* Inner nets carry the extracted netlist's names (xopamp_millerp for
+* xopamp/millerp), since both positions hold the drawn atalf_amp.
+*
 * Settling is the last sample outside 0.1% of the final value, turn-on the
 * last one with the output CM more than 50 mV from VDD/2, both from the phi
 * edge. The X common mode is read where the delayed phase crosses VDD/2. The
-* tail current is averaged over the first 10 ns against its end-of-phase
-* value, and C_c's voltage change is taken from the end of the position's
-* previous on phase to the edge. cm_sample_mv is the output CM's distance
-* from VDD/2 at the sampling instant of that previous phase, 1 ns before its
-* phi falls, which is the short bench's CM row. The end of a stretched phase
-* is no sampling instant, and the CM drifts there.
+* tail source's squeeze at turn-on is its least source-drain voltage over the
+* first 10 ns, beside its end-of-phase value: the extracted netlist numbers
+* its devices, so their currents cannot be probed. C_c's voltage change is
+* taken from the end of the position's previous on phase to the edge.
+* cm_sample_mv is the output CM's distance from VDD/2 at the sampling instant
+* of that previous phase, 1 ns before its phi falls, which is the short
+* bench's CM row. The end of a stretched phase is no sampling instant, and
+* the CM drifts there.
 .control
 tran 50p $&tend 0 1n
-linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp.millerp) v(xdut.xa1.xopamp.millern) v(xdut.xa2.xopamp.millerp) v(xdut.xa2.xopamp.millern) @n.xdut.xa1.xopamp.xmtail.nsg13_lv_pmos[ids] @n.xdut.xa2.xopamp.xmtail.nsg13_lv_pmos[ids]
+linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern) v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern) v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw) v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
 let dt    = time[1] - time[0]
 let index = vector(length(time))
 let half  = vdd/2
 
-* A1
-let edge_t  = tlong1
-let prev_t  = tlong1 - period + 58e-9
-let plus    = v(xdut.o1p)
-let minus   = v(xdut.o1n)
-let xplus   = v(xdut.x1p)
-let xminus  = v(xdut.x1n)
-let phase   = v(xdut.p1d)
-let ccp     = v(xdut.o1p) - v(xdut.xa1.xopamp.millerp)
-let ccn     = v(xdut.o1n) - v(xdut.xa1.xopamp.millern)
-let tail    = abs(@n.xdut.xa1.xopamp.xmtail.nsg13_lv_pmos[ids])
-let start   = floor(edge_t/dt)
-let stop    = floor((edge_t + 247e-9)/dt)
-let early   = (index ge start)*(index le start + floor(10e-9/dt))
-let window  = (index ge start)*(index le stop)
-let prev    = floor(prev_t/dt)
-let diff    = plus - minus
-let final   = diff[$&stop]
-let outside = abs(diff - final) gt 1e-3*abs(final)
-let last    = vecmax(outside*window*index) + 1
-let time_ns = 1e9*(time[$&last] - edge_t)
-let outside = abs((plus + minus)/2 - half) gt 0.05
-let last    = vecmax(outside*window*index) + 1
-let turnon_ns = 1e9*(time[$&last] - edge_t)
-let cross   = vecmax((phase lt half)*early*index) + 1
-let x_cm_mv = 1e3*(xplus[$&cross] + xminus[$&cross])/2
-let tail_10ns_pct = 100*mean(tail*early)/mean(early)/tail[$&stop]
-let tail_end_ua   = 1e6*tail[$&stop]
-let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
-let step_mv = 1e3*final
-let cm_sample_mv = 1e3*abs((plus[$&prev] + minus[$&prev])/2 - half)
-print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv cm_sample_mv
-
-* A2
-let edge_t  = tlong2
-let prev_t  = tlong1 - 5e-9
-let plus    = v(xdut.o2p)
-let minus   = v(xdut.o2n)
-let xplus   = v(xdut.x2p)
-let xminus  = v(xdut.x2n)
-let phase   = v(xdut.p2d)
-let ccp     = v(xdut.o2p) - v(xdut.xa2.xopamp.millerp)
-let ccn     = v(xdut.o2n) - v(xdut.xa2.xopamp.millern)
-let tail    = abs(@n.xdut.xa2.xopamp.xmtail.nsg13_lv_pmos[ids])
-let start   = floor(edge_t/dt)
-let stop    = floor((edge_t + 247e-9)/dt)
-let early   = (index ge start)*(index le start + floor(10e-9/dt))
-let window  = (index ge start)*(index le stop)
-let prev    = floor(prev_t/dt)
-let diff    = plus - minus
-let final   = diff[$&stop]
-let outside = abs(diff - final) gt 1e-3*abs(final)
-let last    = vecmax(outside*window*index) + 1
-let time_ns = 1e9*(time[$&last] - edge_t)
-let outside = abs((plus + minus)/2 - half) gt 0.05
-let last    = vecmax(outside*window*index) + 1
-let turnon_ns = 1e9*(time[$&last] - edge_t)
-let cross   = vecmax((phase lt half)*early*index) + 1
-let x_cm_mv = 1e3*(xplus[$&cross] + xminus[$&cross])/2
-let tail_10ns_pct = 100*mean(tail*early)/mean(early)/tail[$&stop]
-let tail_end_ua   = 1e6*tail[$&stop]
-let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
-let step_mv = 1e3*final
-let cm_sample_mv = 1e3*abs((plus[$&prev] + minus[$&prev])/2 - half)
-print time_ns turnon_ns x_cm_mv tail_10ns_pct tail_end_ua cc_change_mv step_mv cm_sample_mv
+let position = 1
+while position le 2
+  if position eq 1
+    let edge_t = tlong1
+    let prev_t = tlong1 - period + 58e-9
+    let plus   = v(xdut.o1p)
+    let minus  = v(xdut.o1n)
+    let xplus  = v(xdut.x1p)
+    let xminus = v(xdut.x1n)
+    let phase  = v(xdut.p1d)
+    let ccp    = v(xdut.o1p) - v(xdut.xa1.xopamp_millerp)
+    let ccn    = v(xdut.o1n) - v(xdut.xa1.xopamp_millern)
+    let tail   = v(xdut.xa1.xopamp_tailsw) - v(xdut.xa1.xopamp_tail)
+  else
+    let edge_t = tlong2
+    let prev_t = tlong1 - 5e-9
+    let plus   = v(xdut.o2p)
+    let minus  = v(xdut.o2n)
+    let xplus  = v(xdut.x2p)
+    let xminus = v(xdut.x2n)
+    let phase  = v(xdut.p2d)
+    let ccp    = v(xdut.o2p) - v(xdut.xa2.xopamp_millerp)
+    let ccn    = v(xdut.o2n) - v(xdut.xa2.xopamp_millern)
+    let tail   = v(xdut.xa2.xopamp_tailsw) - v(xdut.xa2.xopamp_tail)
+  end
+  let start   = floor(edge_t/dt)
+  let stop    = floor((edge_t + 247e-9)/dt)
+  let early   = (index ge start)*(index le start + floor(10e-9/dt))
+  let window  = (index ge start)*(index le stop)
+  let prev    = floor(prev_t/dt)
+  let diff    = plus - minus
+  let final   = diff[$&stop]
+  let outside = abs(diff - final) gt 1e-3*abs(final)
+  let last    = vecmax(outside*window*index) + 1
+  let time_ns = 1e9*(time[$&last] - edge_t)
+  let outside = abs((plus + minus)/2 - half) gt 0.05
+  let last    = vecmax(outside*window*index) + 1
+  let turnon_ns = 1e9*(time[$&last] - edge_t)
+  let cross   = vecmax((phase lt half)*early*index) + 1
+  let x_cm_mv = 1e3*(xplus[$&cross] + xminus[$&cross])/2
+  let tail_vsd_10ns_mv = 1e3*vecmin(tail*early + (1 - early)*vdd)
+  let tail_vsd_end_mv  = 1e3*tail[$&stop]
+  let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
+  let step_mv = 1e3*final
+  let cm_sample_mv = 1e3*abs((plus[$&prev] + minus[$&prev])/2 - half)
+  print time_ns turnon_ns x_cm_mv tail_vsd_10ns_mv tail_vsd_end_mv cc_change_mv step_mv cm_sample_mv
+  let position = position + 1
+end
 .endc
 
 .end

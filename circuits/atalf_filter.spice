@@ -2,7 +2,8 @@
 * atalf_filter.spice : ATALF second-order switched-opamp low-pass filter
 * =============================================================================
 
-* atalf_amp is a parent cell, so it is included here and not listed as a cell.
+* atalf_amp, the drawn op-amp with its CMFB, is included here for its
+* schematic; signoff puts its extracted netlist in its place.
 .include atalf_amp.spice
 
 .subckt atalf_filter vinp vinn voutp voutn vcm phi1 phi2 en vdd vss

@@ -9,8 +9,8 @@ import numpy as np
 from measure.wave import MeasureError, main_guard, phase_ends, read_wrdata, report, run_dir, sample
 
 POSITIONS = [
-    ("a1", "v(phi1)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.xa1.xcmfb.sum)"),
-    ("a2", "v(phi2)", "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.xa2.xcmfb.sum)"),
+    ("a1", "v(phi1)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.xa1.xcmfb_sum)"),
+    ("a2", "v(phi2)", "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.xa2.xcmfb_sum)"),
 ]
 COLUMNS = ["time", "v(vdd)"] + sorted({name for position in POSITIONS for name in position[1:]})
 LAST = 2

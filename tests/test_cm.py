@@ -24,9 +24,9 @@ def cm_waves(offset1, offset2, periods=60, sum1=0.0, sum2=0.0):
         "v(xdut.o1n)": synth.resample(synth.rtz(half + offset1 - signal, synth.VALID1), grid),
         "v(xdut.o2p)": synth.resample(synth.rtz(half + offset2 + signal, synth.VALID2), grid),
         "v(xdut.o2n)": synth.resample(synth.rtz(half + offset2 - signal, synth.VALID2), grid),
-        "v(xdut.xa1.xcmfb.sum)": synth.resample(
+        "v(xdut.xa1.xcmfb_sum)": synth.resample(
             synth.level(np.broadcast_to(sum1, periods), synth.VALID1, 0.02), grid),
-        "v(xdut.xa2.xcmfb.sum)": synth.resample(
+        "v(xdut.xa2.xcmfb_sum)": synth.resample(
             synth.level(np.broadcast_to(sum2, periods), synth.VALID2, 0.02), grid),
     }
 
@@ -71,7 +71,7 @@ def test_worst_signed_keeps_the_sign(values, expected):
 def test_offset_read_in_the_on_phase_only():
     # 2 mV in phase 1 of A1, reset to 20 mV below while off: the reading is 2 mV, not an average
     columns = cm_waves(np.zeros(60), np.zeros(60), sum1=0.002)
-    assert input_offset_mv(columns, "v(phi1)", "v(xdut.xa1.xcmfb.sum)") == pytest.approx(2.0, abs=1e-6)
+    assert input_offset_mv(columns, "v(phi1)", "v(xdut.xa1.xcmfb_sum)") == pytest.approx(2.0, abs=1e-6)
 
 
 def test_too_few_samples_fail():
@@ -82,7 +82,7 @@ def test_too_few_samples_fail():
 
 def test_missing_offset_column_fails(tmp_path):
     columns = cm_waves(np.zeros(60), np.zeros(60))
-    del columns["v(xdut.xa2.xcmfb.sum)"]
+    del columns["v(xdut.xa2.xcmfb_sum)"]
     path = tmp_path / "wave.dat"
     synth.write(path, columns)
     with pytest.raises(MeasureError):
