@@ -22,6 +22,8 @@ Vsignal signal 0 0
 * Each op-amp's common mode is read 1 ns before its phase falls, in the last
 * 10 of 40 cycles. The worse of the two sets the figure.
 .control
+* reltol 1e-3 as in the filter's cm bench (design note 28)
+option reltol=1e-3
 tran 2n 5.03u
 linearize v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 let dt  = time[1] - time[0]

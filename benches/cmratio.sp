@@ -43,6 +43,8 @@ Ikick22 0 xdut.xa2.xcmfb_sum PULSE(0 {qkick/10n}  {55*period + 8n}  0.5n 0.5n 9.
 * settles, so that run's ratio follows the bias and not the loop. cm_ratio is therefore the worse of the two kicked runs, and the
 * power-up run is judged by where it ends (cm_zero_end_mv).
 .control
+* reltol 1e-3 moves each ratio by under 0.004 against 1e-4 (design note 28)
+option reltol=1e-3
 tran 2n 8.03u uic
 linearize v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 let dt    = time[1] - time[0]

@@ -18,6 +18,8 @@ Bsignal signal 0 V = {step} * u(time - {tstep})
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* reltol 1e-3 moves f3db by 0.03 kHz against 1e-4 (design note 28)
+option reltol=1e-3
 tran 2n 7.03u
 wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.p2)
 .endc

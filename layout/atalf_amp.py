@@ -264,7 +264,7 @@ def draw_resistor(drawing, row, x, w, l, top, bottom):
 
 
 def draw_capacitor(drawing, row, x, y, side, top, bottom, active=True):
-    """MIM unit with its plate tabs below; a dummy has its plates shorted."""
+    """MIM unit with its plate tabs below; a dummy has its plates shorted to vss."""
     cell = drawing.pcell("cmim", {"model": "cap_cmim", "w": um(side), "l": um(side)}, x, y)
 
     # The top plate's strap runs down from inside the PCell's own TopMetal1 at
@@ -274,8 +274,14 @@ def draw_capacitor(drawing, row, x, y, side, top, bottom, active=True):
     via_y = y - 0.6 - TAB + 0.9
     drawing.box("topmetal1", x + plate.left, y + plate.bottom + 1.0, x + plate.right, y - 0.6 - TAB)
     if not active:
-        drawing.box("metal5", top_x - 0.8, y - 0.6, top_x + 0.8, y - 0.6 - TAB)
+        # A floating dummy leaves a node with no DC path in the extracted
+        # netlist, so its shorted plates are tied to vss. The strap runs down
+        # at the unit's right edge, clear of the active units' straps.
+        tie_x = x + side - 0.6
+        drawing.box("metal5", top_x - 0.8, y - 0.6, tie_x + 0.6, y - 0.6 - TAB)
         drawing.via("Metal5", "TopMetal1", top_x, via_y)
+        drawing.via("Metal2", "Metal5", tie_x, via_y + 1.0, cuts=2)
+        drawing.pins.append((tie_x, via_y + 1.0, "down", "vss", row))
         return
     drawing.box("metal5", x - 0.6, y - 0.6, x + 0.4, y - 0.6 - TAB)
     drawing.via("Metal2", "Metal5", x - 0.1, via_y, cuts=2)
