@@ -10,6 +10,7 @@ import subprocess
 import numpy as np
 
 from measure import transfer
+from measure.netlist import PINS, subcircuit
 from measure.noise_ktc import charge_variance, network_capacitors
 from measure.wave import MeasureError, main_guard, report
 
@@ -20,7 +21,8 @@ WIRE = 40e-15
 CMIM_AREA = 1.5e-3   # F/m2 at typical
 SUM_TOLERANCE = 0.02
 
-# op-amp devices by role, as named in atalf_opamp
+# The extracted atalf_amp renumbers its devices, so the roles are read from the
+# schematic op-amp deck alone and given as shares of that deck's noise.
 GROUPS = {
     "pair": ("xminp", "xminn"),
     "sinks": ("xmsinkp", "xmsinkn", "xmsinkswp", "xmsinkswn", "xmsinkref", "xmsinkrefsw", "xmsinksrc"),
@@ -28,6 +30,14 @@ GROUPS = {
     "loads": ("xmloadp", "xmloadn", "xmctrlp", "xmctrln", "xmloadswp", "xmloadswn"),
 }
 FLICKER = re.compile(r"(_flicker|_1overf| 1/f noise)$")
+
+# op-amp under test and the node its cmc servo drives
+AMPLIFIERS = {
+    "extracted": (("Xamp xp xn outp outn vdd 0 vbp vbn vbc vdd 0 atalf_amp",), "xamp.cmc"),
+    "schematic": (("Xop xp xn outp outn cmc vdd 0 vbp vbn vbc vdd 0 atalf_opamp",
+                   "Xcm outp outn cmc vdd 0 vbp vdd 0 atalf_cmfb"), "cmc"),
+}
+AMP_PORTS = ["inp", "inn", "outp", "outn", "on", "onb", "vbp", "vbn", "vbc", "vdd", "vss"]
 
 
 # -----------------------------------------------------------------------------
@@ -53,17 +63,31 @@ def position_caps(caps, position):
     return feedback, inputs, load
 
 
-def noise_deck(header, netlist, typical_caps, position, data):
+def extracted_amp(text):
+    """Fail unless the netlist holds atalf_amp flat, as extracted, with its cmc net."""
+    ports, body = subcircuit(text, "atalf_amp")
+    if ports != AMP_PORTS:
+        raise MeasureError(f"atalf_amp has the ports {' '.join(ports)}")
+    cells = sorted({model for _, _, model, _ in body if model not in PINS})
+    if cells:
+        raise MeasureError(f"atalf_amp is not the extracted netlist: it instantiates {', '.join(cells)}")
+    if not any("cmc" in nodes for _, nodes, _, _ in body):
+        raise MeasureError("the extracted atalf_amp has no net cmc")
+
+
+def noise_deck(header, netlist, typical_caps, position, data, view="extracted"):
     """The capacitors are drawn at their typical size, since the kit's cap corner scales them."""
+    if view not in AMPLIFIERS:
+        raise MeasureError(f"unknown op-amp view {view!r}")
+    amplifier, cmc = AMPLIFIERS[view]
     feedback, inputs, load = position_caps(typical_caps, position)
     lines = [
-        f"ATALF noise: {position} op-amp in its on-state loop",
+        f"ATALF noise: {position} op-amp ({view}) in its on-state loop",
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
         "Xbias vdd vbp vbn vbc vdd 0 atalf_bias",
-        "Xop xp xn outp outn cmc vdd 0 vbp vbn vbc vdd 0 atalf_opamp",
-        "Xcm outp outn cmc vdd 0 vbp vdd 0 atalf_cmfb",
+        *amplifier,
         cmim("cfp", "xn", "outp", feedback),
         cmim("cfn", "xp", "outn", feedback),
         cmim("cip", "xn", "src", inputs),
@@ -81,13 +105,13 @@ def noise_deck(header, netlist, typical_caps, position, data):
         "Lshp shp xn 1e9",
         "Lshn shn xp 1e9",
         "Bcmc cmcd 0 V = {vdd} / 2 * (1 - tanh(50 * ((v(outp) + v(outn)) / 2 - {vdd} / 2)))",
-        "Lcmc cmcd cmc 1e9",
+        f"Lcmc cmcd {cmc} 1e9",
         # rshunt lets the operating point converge at slow_cold
         ".option rshunt=1e12",
         ".nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45 v(outp)={vdd / 2} v(outn)={vdd / 2}",
         ".control",
         "op",
-        "print v(outp) v(outn) v(xp) v(xn) v(cmc) v(vbp) v(vbn)",
+        f"print v(outp) v(outn) v(xp) v(xn) v({cmc}) v(vbp) v(vbn)",
         "noise v(outp,outn) Vsrc dec 20 1k 1g 1",
         "setplot noise1",
         "set wr_singlescale",
@@ -146,14 +170,14 @@ def read_spectra(path):
     return frequency, total, components
 
 
-def split_spectra(frequency, total, components, tolerance=SUM_TOLERANCE):
+def split_spectra(frequency, total, components, tolerance=SUM_TOLERANCE, roles=GROUPS):
     """Output variance density (V^2/Hz): the white part, the 1/f part and each role's share."""
     squares = np.sum([value ** 2 for _, value in components], axis=0)
     if np.any(np.abs(squares / total ** 2 - 1) > tolerance):
         raise MeasureError("the noise components do not add up to the total")
     flicker = np.sum([value ** 2 for name, value in components if FLICKER.search(name)], axis=0)
     groups = {}
-    for group, devices in GROUPS.items():
+    for group, devices in roles.items():
         members = [value ** 2 for name, value in components
                    if re.search(r"\.xop\.(" + "|".join(devices) + r")\.", name)]
         if not members:
@@ -162,28 +186,30 @@ def split_spectra(frequency, total, components, tolerance=SUM_TOLERANCE):
     return total ** 2 - flicker, flicker, groups
 
 
-def opamp_noise(header, netlist, typical_caps, position, folder):
-    deck = os.path.join(folder, f"noise_{position}.sp")
-    data = f"noise_{position}.dat"
+def opamp_noise(header, netlist, typical_caps, position, folder, view="extracted"):
+    stem = f"noise_{position}_{view}"
+    deck = os.path.join(folder, f"{stem}.sp")
+    data = f"{stem}.dat"
     if os.path.exists(os.path.join(folder, data)):
         os.remove(os.path.join(folder, data))
     with open(deck, "w") as handle:
-        handle.write(noise_deck(header, netlist, typical_caps, position, data))
+        handle.write(noise_deck(header, netlist, typical_caps, position, data, view))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
                             capture_output=True, text=True, timeout=900)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"noise_{position}.log"), "w") as handle:
+    with open(os.path.join(folder, f"{stem}.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
         raise MeasureError(f"ngspice failed on {deck}")
     outputs = [parse_value(log, f"v({node})") for node in ("outp", "outn")]
     supply = float(os.environ["SIGNOFF_VDD"])
     if any(abs(value - supply / 2) > 0.05 for value in outputs):
-        raise MeasureError(f"{position}: operating point off, outputs at {outputs}")
+        raise MeasureError(f"{position} ({view}): operating point off, outputs at {outputs}")
     frequency, total, components = read_spectra(os.path.join(folder, data))
-    white, flicker, groups = split_spectra(frequency, total, components)
+    roles = GROUPS if view == "schematic" else {}
+    white, flicker, groups = split_spectra(frequency, total, components, roles=roles)
     return {
         "frequency": frequency,
         "white": np.trapezoid(white, frequency),
@@ -262,28 +288,46 @@ def main():
         if not os.environ.get(name):
             raise MeasureError(f"{name} is not set")
     folder = os.environ["SIGNOFF_DIR"]
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    with open(netlist) as handle:
         text = handle.read()
+    extracted_amp(text)
     caps = network_capacitors(text, os.environ["SIGNOFF_CAP"])
     typical_caps = network_capacitors(text, "typ")
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    opamp = {position: opamp_noise(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                   typical_caps, position, folder) for position in ("a1", "a2")}
-    parts = output_noise(caps, kelvin, {position: result["white"] for position, result in opamp.items()},
-                         {position: (result["frequency"], result["flicker"])
-                          for position, result in opamp.items()})
-    total = parts["ktc"] + parts["opamp"]
+
+    # extracted op-amp for the figure, schematic for comparison and roles
+    opamp = {}
+    parts = {}
+    for view in ("extracted", "schematic"):
+        opamp[view] = {position: opamp_noise(header, netlist, typical_caps, position, folder, view)
+                       for position in ("a1", "a2")}
+        parts[view] = output_noise(
+            caps, kelvin, {position: result["white"] for position, result in opamp[view].items()},
+            {position: (result["frequency"], result["flicker"]) for position, result in opamp[view].items()})
+
+    extracted, schematic = parts["extracted"], parts["schematic"]
+    total = extracted["ktc"] + extracted["opamp"]
     figures = [
-        ("out_uvrms", math.sqrt(total) * 1e6),
-        ("ktc_uvrms", math.sqrt(parts["ktc"]) * 1e6),
-        ("opamp_uvrms", math.sqrt(parts["opamp"]) * 1e6),
-        ("opamp_flicker_uvrms", math.sqrt(parts["flicker"]) * 1e6),
+        ("out_uvrms",                     math.sqrt(total) * 1e6),
+        ("out_schematic_uvrms",           math.sqrt(schematic["ktc"] + schematic["opamp"]) * 1e6),
+        ("ktc_uvrms",                     math.sqrt(extracted["ktc"]) * 1e6),
+        ("opamp_uvrms",                   math.sqrt(extracted["opamp"]) * 1e6),
+        ("opamp_schematic_uvrms",         math.sqrt(schematic["opamp"]) * 1e6),
+        ("opamp_flicker_uvrms",           math.sqrt(extracted["flicker"]) * 1e6),
+        ("opamp_flicker_schematic_uvrms", math.sqrt(schematic["flicker"]) * 1e6),
     ]
-    for position, result in opamp.items():
-        figures.append((f"opamp_{position}_uvrms", math.sqrt(parts[position]) * 1e6))
-        figures.append((f"opamp_{position}_sampled_uvrms", math.sqrt(result["white"]) * 1e6))
+    for position in ("a1", "a2"):
+        figures += [
+            (f"opamp_{position}_uvrms",                   math.sqrt(extracted[position]) * 1e6),
+            (f"opamp_{position}_schematic_uvrms",         math.sqrt(schematic[position]) * 1e6),
+            (f"opamp_{position}_sampled_uvrms",           math.sqrt(opamp["extracted"][position]["white"]) * 1e6),
+            (f"opamp_{position}_sampled_schematic_uvrms", math.sqrt(opamp["schematic"][position]["white"]) * 1e6),
+        ]
+        result = opamp["schematic"][position]
         for group, variance in result["groups"].items():
-            figures.append((f"{position}_{group}_share_pct", 100 * variance / result["total"]))
+            figures.append((f"{position}_schematic_{group}_share_pct", 100 * variance / result["total"]))
     report(figures)
 
 

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from measure import transfer
-from measure.noise import (feedback_factors, in_band, output_noise, position_caps, read_spectra,
-                           split_spectra)
+from measure.noise import (extracted_amp, feedback_factors, in_band, noise_deck, output_noise,
+                           position_caps, read_spectra, split_spectra)
 from measure.noise_ktc import BOLTZMANN, charge_variance, network_capacitors
 from measure.wave import MeasureError
 
@@ -201,3 +201,49 @@ def test_missing_group_fails():
     renamed = [(name.replace("xmsinkp", "xmother"), value) for name, value in components]
     with pytest.raises(MeasureError):
         split_spectra(frequency, total, renamed)
+
+
+def test_extracted_deck_has_no_roles():
+    frequency, total, components = read_spectra(os.path.join(CASES, "noise_spectra.dat"))
+    white, flicker, groups = split_spectra(frequency, total, components)
+    white_alone, flicker_alone, none = split_spectra(frequency, total, components, roles={})
+    assert none == {}
+    assert white_alone == pytest.approx(white, rel=1e-12)
+    assert flicker_alone == pytest.approx(flicker, rel=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Extracted op-amp
+# -----------------------------------------------------------------------------
+FLAT_AMP = """* atalf_amp, extracted by Magic
+.subckt atalf_amp inp inn outp outn on onb vbp vbn vbc vdd vss
+X0 outn vbp xopamp_srcn vdd sg13_lv_pmos ad=3.23p pd=19.68u as=3.23p ps=19.68u w=9.5u l=1u
+X19 xopamp_firstn cmc xopamp_loadn vdd sg13_lv_pmos w=8u l=2u
+X162 xcmfb_sum cmc cap_cmim l=10u w=10u
+C0 outp vss 12.5f
+.ends atalf_amp
+"""
+HIERARCHICAL_AMP = """.subckt atalf_amp inp inn outp outn on onb vbp vbn vbc vdd vss
+Xopamp inp inn outp outn cmc on onb vbp vbn vbc vdd vss atalf_opamp
+Xcmfb  outp outn cmc on onb vbp vdd vss atalf_cmfb
+.ends atalf_amp
+"""
+
+
+def test_extracted_amp_is_flat_with_cmc():
+    extracted_amp(FLAT_AMP)
+    for text in (HIERARCHICAL_AMP, FLAT_AMP.replace(" cmc ", " xcmfb_cmc "),
+                 FLAT_AMP.replace(" vbc vdd", " vdd"), "* no amplifier\n"):
+        with pytest.raises(MeasureError):
+            extracted_amp(text)
+
+
+def test_servo_reaches_the_extracted_cmc():
+    deck = noise_deck("header.spice", "cells.spice", FIRST_CUT, "a1", "noise.dat")
+    assert "Xamp xp xn outp outn vdd 0 vbp vbn vbc vdd 0 atalf_amp" in deck
+    assert "Lcmc cmcd xamp.cmc 1e9" in deck
+    assert "atalf_opamp" not in deck
+    schematic = noise_deck("header.spice", "cells.spice", FIRST_CUT, "a1", "noise.dat", "schematic")
+    assert "Lcmc cmcd cmc 1e9" in schematic
+    with pytest.raises(MeasureError):
+        noise_deck("header.spice", "cells.spice", FIRST_CUT, "a1", "noise.dat", "layout")
