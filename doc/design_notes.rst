@@ -585,3 +585,66 @@ switching (note 14). Read 14 cycles after a 0.25 us ramp the same margin was
 51.2 mV, and 20 cycles after it 54.8 mV. The bench now includes the shared
 whole-filter fixture, as amp_cm does, and reads 20 cycles after its 0.25 us
 ramp.
+
+28. Simulation time of the extracted op-amps
+--------------------------------------------
+
+With atalf_amp extracted in both positions a whole-filter run took about
+twice its schematic time at the kit options (method gear, reltol 1e-4): cm
+(3.28 us) 3.9 minutes against 1.9, response 8.6 against 4, tone 19 against
+7.5, at tt (`signoff sim signoff/atalf.toml BENCH --corner tt`, commit
+442fa5c). The extracted cell holds 161 one-finger MOS units where the
+schematic has 74 devices. Without its wiring capacitors the extracted cm
+run still took 3.2 minutes, so most of the difference is the device count. The step count is
+set by the clock edges, about 250 steps a period, so a longer maximum step
+gains nothing.
+
+The decks that signoff wrote for those runs were run again by ngspice at
+reltol 1e-3, which takes 2.2 to 2.4 times less CPU. The figures moved by:
+cm 0.5 mV or less on errors of 12 and 25 mV; response 0.03 kHz on f3db and
+0.0013 dB at 50 kHz; cmratio 0.003 on ratios of 0.42 and 0.55; the
+end-of-phase levels that loop reads 0.3 mV. cm, cmratio, response, amp_cm
+and the level-finding transient of loop therefore set reltol 1e-3 in their
+control section. settle keeps 1e-4, because it resolves 0.1% of a 0.25 V
+step. tone keeps 1e-4 as well: at 1e-3 its third harmonic fell from -83 to
+-104 dB, so the distortion figure depends on the tolerance below about
+-80 dB (both far under the -50 dB row).
+
+Even so the whole CI run needs more than its 150 CPU-minute aim (see the
+README): the 33 cm runs alone take about 56 minutes. The bias sets the
+record length, because vbp and vbc settle over about 3 us after start-up
+through their 8 pF and 4 pF bypass capacitors, and the op-amps' output CM
+follows them (A2 moved from -17 to -25 mV between 2 and 4 us at tt). The
+bypass was sized against the series-switch kicks that the settle row
+depends on, so it is not cut for simulation time.
+
+29. Floating dummy capacitors in the extracted netlist
+------------------------------------------------------
+
+The first extracted op-amp in the loop bench gave no figure (`signoff sim
+signoff/atalf.toml loop --corner tt`, commit 442fa5c): its operating point
+failed gmin and source stepping at the node `xa22.net_0_44_3_m5`. The
+dummy MIM units around the capacitor arrays had their plates shorted to
+each other but to nothing else, so each was a node with no DC path. The
+transient benches got past it by gmin stepping, the AC operating point of
+the loop bench did not. Every dummy's plates now go to vss through a strap
+at the unit's right edge, which the LVS drops as a shorted dummy. The
+loop bench then gives a DM phase margin of 51.4 and 56.6 degrees and a CM
+phase margin of 64.0 and 65.0 degrees at tt (A1, A2), against 63.1 / 59.7
+and 69.9 degrees on the schematic.
+
+30. The planted CM fault on the extracted op-amp
+------------------------------------------------
+
+Once atalf_amp was extracted in the filter's benches, the planted C_CM slip
+in the CMFB schematic alone no longer reached any simulation: the benches
+simulate the unpatched layout, and LVS would refuse the pair. The slip is
+now planted in both views, as a designer re-rounding the C_CM unit by hand
+would make it, so LVS still matches. On the extracted netlist the old 9.5 um
+unit moved cm_settle from 27.8 to 48.7 mV at tt (`signoff sim
+signoff/atalf.toml settle --corner tt` on a patched copy of commit 31210b6),
+under the 50 mV row, because the clean CM error is negative and the slip
+raises it. A 10.5 um unit drawn apart from its array lowers the CM instead,
+and amp_cm, the drawn cell's own short row, reads 75.2 mV against 27.4 mV
+clean at tt (`signoff sim signoff/atalf_amp.toml amp_cm --corner tt`). The
+fault now aims at that row in `signoff/atalf_amp.toml`.
