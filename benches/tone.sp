@@ -19,6 +19,9 @@ Vsignal signal 0 SIN(0 {swing / 2} {ftone})
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* reltol 1e-3 gives the harmonics of a 1e-5 run within 3 dB, where 1e-4 put
+* a false third harmonic at -83 dB (design note 28)
+option reltol=1e-3
 tran 2n 15.28u
 wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(vdd) i(vdd)
 .endc

@@ -606,9 +606,11 @@ cm 0.5 mV or less on errors of 12 and 25 mV; response 0.03 kHz on f3db and
 end-of-phase levels that loop reads 0.3 mV. cm, cmratio, response, amp_cm
 and the level-finding transient of loop therefore set reltol 1e-3 in their
 control section. settle keeps 1e-4, because it resolves 0.1% of a 0.25 V
-step. tone keeps 1e-4 as well: at 1e-3 its third harmonic fell from -83 to
--104 dB, so the distortion figure depends on the tolerance below about
--80 dB (both far under the -50 dB row).
+step. tone at 1e-4 showed a third harmonic at -83 dB (THD -82.8 dB), where
+1e-3 gave -104 dB (THD -98.2 dB). The same deck at 1e-5, which took 40
+minutes, gave -103.6 dB (THD -100.5 dB), so the -83 dB harmonic was the
+integration error of the 1e-4 run and tone runs at 1e-3 too. Gain and power
+agreed within 0.004 dB and 0.001 mW in all three runs.
 
 Even so the whole CI run needs more than its 150 CPU-minute aim (see the
 README): the 33 cm runs alone take about 56 minutes. The bias sets the
