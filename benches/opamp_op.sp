@@ -113,7 +113,12 @@ foreach pos 1 2
   end
 end
 
-tran 0.2n $&read_time
+* The levels are settled at the read instants, so the transient runs at
+* reltol 1e-3 with its steps left free and is read on a 0.2 ns grid
+* (design note 28).
+option reltol=1e-3
+tran 0.2n $&read_time 0 10n
+linearize
 set tran_plot = "$curplot"
 let index = vector(length(time))
 compose offsets values 58n 120.5n
@@ -135,6 +140,7 @@ foreach pos 1 2
     let level = v(xdut.xa{$pos}.{$net})[at]
     alter @vamp_{$net}[dc] = level
   end
+  option reltol=1e-4
   op
 
   * headroom

@@ -59,6 +59,8 @@ Cout2n out2n 0 3.42p
 let t_read = ramp_us*1e-6 + 5e-6
 let t_late = t_read + 50e-6
 let t_stop = t_late + 0.2e-6
+* an average current within 5%, which reltol 1e-3 resolves (design note 28)
+option reltol=1e-3
 tran 20n $&t_stop 0 200n
 
 let iread_ua = i(Vread)*1e6

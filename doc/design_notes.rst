@@ -612,8 +612,18 @@ minutes, gave -103.6 dB (THD -100.5 dB), so the -83 dB harmonic was the
 integration error of the 1e-4 run and tone runs at 1e-3 too. Gain and power
 agreed within 0.004 dB and 0.001 mW in all three runs.
 
-Even so the whole CI run needs more than its 150 CPU-minute aim (see the
-README): the 33 cm runs alone take about 56 minutes. The bias sets the
+The whole CI run of commit 29700e6 took 162.5 CPU-minutes, of which the 33
+cm runs took 52 and opamp_op 14. One cm sample (seed 10 at fast_hot)
+stopped there on a too small timestep at 0.75 us, which reltol 5e-4, a
+1 ns maximum step or rshunt of 1 TOhm each avoided, with the same errors
+within 0.3 mV. cm now sets rshunt, the quickest of the three, and all 33 cm
+runs complete (`signoff sim signoff/atalf.toml cm --corner CORNER --samples
+10`, three corners). opamp_op had stepped at 0.2 ns to read its levels. It
+now runs its transient at reltol 1e-3 with free steps and reads a 0.2 ns
+grid, and takes 1.5 minutes in place of 4.6 at tt, with the headroom 0.2 mV,
+the gain 0.03 dB and the overdrive 0.8 mV from the earlier figures. The
+startup bench reads an average current, and at reltol 1e-3 its figures move
+by 0.003 uA while its runs take half the time. The bias sets the
 record length, because vbp and vbc settle over about 3 us after start-up
 through their 8 pF and 4 pF bypass capacitors, and the op-amps' output CM
 follows them (A2 moved from -17 to -25 mV between 2 and 4 us at tt). The
