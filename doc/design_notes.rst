@@ -660,3 +660,34 @@ raises it. A 10.5 um unit drawn apart from its array lowers the CM instead,
 and amp_cm, the drawn cell's own short row, reads 75.2 mV against 27.4 mV
 clean at tt (`signoff sim signoff/atalf_amp.toml amp_cm --corner tt`). The
 fault now aims at that row in `signoff/atalf_amp.toml`.
+
+31. The extracted op-amp in the filter's benches
+------------------------------------------------
+
+With its `layout` key in `signoff/atalf.toml`, atalf_amp is simulated from
+its extraction in every bench that holds it. The extraction is flat, so the
+benches reach inner nets by their extracted names (`xdut.xa1.xcmfb_sum` for
+the schematic's xcmfb/sum), and it numbers its devices, so no bench reads a
+device by name. settle prints the tail source's least source-drain voltage
+over the first 10 ns in place of its current. opamp_op holds a schematic
+replica of the op-amp and CMFB with every net driven to the level of the
+same net in A1 or A2 and reads the replica's devices at that point; in a
+check run at tt their VDS and VDSAT matched the extracted units to 1 nV.
+The noise bench takes each op-amp's term from the extracted cell and the
+role shares from the schematic op-amp beside it.
+
+Against the schematic (README section 5 and the runs in the earlier notes),
+the extracted op-amp moved these figures at the three corners: settling
+49.9 / 52.2, 63.6 / 74.4 and 33.2 / 48.6 ns (A1 / A2) against 34.0 / 50.5,
+47.1 / 60.4 and 35.3 / 39.2 ns; the DM phase margin 56.6 / 51.4, 51.0 /
+48.0 and 58.6 / 51.9 degrees against 63.1 / 59.7, 58.8 / 54.6 and 66.2 /
+63.6; the CM ratio 0.57, 0.86 and 0.54 against 1.28, 9.12 and 0.75; the
+noise 278.3, 267.9 and 291.7 uV against 273.6, 263.7 and 286.4; f3db at
+slow_cold 508.6 against 498.3 kHz; the systematic CM error at tt 12.1 /
+24.5 mV against 6.2 mV worst. No run has split these changes into their
+causes. The shift of f3db at slow_cold, where A2 settles in 74 ns within a
+62 ns phase, is thought to come from the unsettled share of each step.
+THD at slow_cold and fast_hot is -73.3 and -74.3 dB at reltol 1e-3 (-92.5
+and -90.6 dB on the schematic at 1e-4). Only the tt tone was compared with
+a 1e-5 run (note 28), so how far these two figures are set by the
+tolerance is not known. Both lie far under the -50 dB row.

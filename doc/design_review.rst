@@ -127,9 +127,9 @@ op-amp has changed since.
 
 The first cut was reviewed by reading its netlists and by short runs of its
 benches, and the revised op-amp plan by reading and hand calculation. The
-results below are from commit 564876c (the gated Miller op-amp, the CMFB with
-matched mirrors and the benches on the built network), and from commit
-35d753e for ``loop``.
+results below are from CI's ``signoff run`` of commit 8a8a539, with the
+extracted atalf_amp in both op-amp positions, unless a row names another
+run. Schematic figures of commit 564876c are given where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -148,95 +148,106 @@ matched mirrors and the benches on the built network), and from commit
        pair 64/0.5 um, first-stage current raised (design note 17). The
        noise bench weights the 1/f part in band, scales the capacitors
        once and reads the .noise components.
-     - ``noise`` at 85 C: 273.6, 263.7 and 286.4 uV at tt, slow_cold and
-       fast_hot (kT/C 133 to 147 uV), A1's pair 45%, sinks 24%, cascodes
-       0.3%, loads 9%. Known-answer test of A1's input-noise DC gain in
+     - ``noise`` at 85 C: 278.3, 267.9 and 291.7 uV at tt, slow_cold and
+       fast_hot (kT/C 133 to 147 uV; schematic 273.6, 263.7 and 286.4),
+       shares of the schematic op-amp's noise A1's pair 45%, sinks 24%,
+       cascodes 0.3%, loads 9%. Known-answer test of A1's input-noise DC gain in
        ``tests/test_noise.py``. Missed after three attempts, pending.
    * - R12
      - Fold sinks, cascodes and pair in triode at fast_hot, DC gain 28 dB.
      - blocks settle, gain
      - Sinks mirrored from a local cascoded diode at low density, cascode
        gate from a replica, pair well at VDD (note 18).
-     - ``opamp_op`` (commit 1ee7409): DC gain at the end of a phase 73.1,
-       76.4 and 69.4 dB at tt, slow_cold and fast_hot, least VDS - VDSAT
-       65.9 mV (sinks), 60.9 mV (sinks) and 54.8 mV (A1's pair). Read
-       before the common mode had settled, fast_hot gave 44.5 mV (note
-       27).
+     - ``opamp_op``: DC gain at the end of a phase 73.1, 76.5 and 69.6 dB
+       at tt, slow_cold and fast_hot, least VDS - VDSAT 63.7 mV (sinks),
+       57.6 mV (sinks) and 63.7 mV (pair), read on a schematic replica held
+       at the extracted cell's net levels (note 31). On the schematic
+       (commit 1ee7409) 65.9, 60.9 and 54.8 mV. Read before the common mode
+       had settled, fast_hot gave 44.5 mV (note 27).
    * - R13
      - Block benches retyped an old network.
      - false figures
      - settle and cmratio instantiate atalf_filter, loop holds atalf_scnet
        with atalf_amp and atalf_bias (note 11).
      - A search of ``benches/`` for cap_cmim finds only the next stage's
-       C_IN and the vcm neighbours.
+       C_IN and the vcm neighbours. Both op-amp positions hold the
+       extracted atalf_amp in every bench (note 31).
    * - R14
      - The loop bench's operating point was not the switched one.
      - false figures
      - Held copies biased to the end-of-phase X and output CM of a short
        whole-filter run (notes 13 and 26).
-     - DC gain of ``loop`` against ``opamp_op``: 73.3 against 73.1 dB at
-       tt, 76.1 against 76.4 dB at slow_cold, 70.0 against 69.4 dB at
-       fast_hot, within 3 dB.
+     - DC gain of ``loop`` against ``opamp_op`` (worse position): 73.2
+       against 73.1 dB at tt, 76.0 against 76.5 dB at slow_cold, 69.9
+       against 69.6 dB at fast_hot, within 3 dB.
    * - R15
      - A2's sampled CM loop was never checked.
      - untested
      - ``cmratio`` kicks each CMFB in its own run (note 12).
-     - Worst ratio 1.28, 9.12 and 0.75 at tt, slow_cold and fast_hot
-       against 0.5. The gated op-amp's CM gain overshoots after a kick
-       (note 24). Missed, pending. The zero start ends 6.9, 15.4 and
-       7.3 mV from VDD/2.
+     - Worst ratio 0.57, 0.86 and 0.54 at tt, slow_cold and fast_hot
+       against 0.5 (schematic 1.28, 9.12 and 0.75). The gated op-amp's CM
+       gain overshoots after a kick (note 24). Missed, pending. The zero
+       start ends 25.3, 21.6 and 21.4 mV from VDD/2.
    * - R16
      - The settle bench started from a fallback operating point, and
        turn-on was not listed.
      - untested
-     - A 0.25 us supply ramp, turn-on, tail current and C_c change printed
-       in both positions.
-     - ``settle`` at tt: turn-on 37.1 / 40.0 ns (A1 / A2), tail current
-       63% of its final value 10 ns after the edge, C_c change 101 to
-       106 mV over the off phase, X at 302 / 468 mV at turn-on.
+     - A 0.25 us supply ramp, turn-on, the tail source's drop and C_c
+       change printed in both positions. The extracted cell's devices
+       cannot be probed, so the tail current of the schematic runs became
+       the tail source's least source-drain voltage over the first 10 ns.
+     - ``settle`` at tt: turn-on 43.9 / 48.3 ns (A1 / A2), tail source
+       547 / 524 mV over the first 10 ns against 614 / 609 mV at the end,
+       C_c change 145 / 140 mV over the off phase, X at 244 / 410 mV at
+       turn-on. On the schematic the tail current reached 63% of its final
+       value 10 ns after the edge.
    * - R17
      - CMFB offset 6.7 mV sigma and a systematic 35 mV.
      - blocks cm_mismatch
      - Weak-inversion pair, 2u/1u mirror units, 0.3u plate switches; the
        systematic part split into switch charge, amplifier gain and timing
        (notes 21 and 22).
-     - ``cmfb_offset`` on 10 seeds at tt: 2.45 mV sigma. ``cm``: 6.2, 14.2
-       and 7.4 mV; on 10 seeds 15.6, 23.6 and 16.1 mV worst (row 50 mV).
+     - ``cmfb_offset`` on 10 seeds at tt: 2.45 mV sigma. ``cm``: 24.5,
+       20.3 and 20.6 mV worst of A1 and A2; on 10 seeds 36.6, 32.6 and
+       32.3 mV worst (row 50 mV). On the schematic 6.2, 14.2 and 7.4 mV,
+       and 15.6, 23.6 and 16.1 mV.
    * - R18
      - The planted cm fault was gross and aimed at a long bench.
      - weak fault
-     - One C_CM unit 10% small, aimed at the settle bench's cm_settle row.
-     - Clean cm_settle 5.7, 11.4 and 7.2 mV. The patched copy reads 65.7
-       and 55.0 mV (A1, A2) at tt (note 14).
+     - The C_CM unit re-rounded to 10.5 um in both the schematic and the
+       layout, aimed at atalf_amp's own amp_cm row (note 30).
+     - ``signoff run signoff/atalf_amp.toml``: clean amp_cm 27.4, 23.6 and
+       23.7 mV, the fault caught. The patched copy reads 75.2 mV at tt
+       (``signoff sim``, note 30).
    * - R19
      - Figures and plot were not tied to a run.
      - documents
      - Each table names its commit and run; the response plot was remade
-       from the tt response run of commit 564876c.
+       from the tt response run of CI's ``signoff run`` of commit 8a8a539.
      - README section 5.
    * - R20
      - THD was taken at 0.5 Vpp input, not output.
      - costs margin
      - Input raised to 0.53 Vpp, output swing printed, own row thd_swing.
-     - ``tone``: 0.530, 0.530 and 0.529 Vpp at the output, THD -97.2,
-       -92.5 and -90.6 dB.
+     - ``tone``: 0.529, 0.531 and 0.529 Vpp at the output, THD -97.8,
+       -73.3 and -74.3 dB (schematic -97.2, -92.5 and -90.6 dB, note 31).
    * - R21
      - No switch for a Miller C_c met the overdrive rule.
      - blocks settle
      - Every current path cut at a rail, V1 floats and follows the output
        through C_c (note 20).
-     - ``settle``: C_c changes by 101 to 113 mV over the off phase, as the
-       plan expected, but restoring it through the first stage's CM loop
-       keeps settling at 34.0 / 50.5 ns (tt) and 47.1 / 60.4 ns
-       (slow_cold), met at fast_hot (35.3 / 39.2 ns). Missed after three
-       attempts (note 19), pending.
+     - ``settle``: C_c changes by 140 to 146 mV over the off phase, and
+       restoring it through the first stage's CM loop keeps settling at
+       49.9 / 52.2 ns (tt), 63.6 / 74.4 ns (slow_cold) and 33.2 / 48.6 ns
+       (fast_hot); on the schematic 34.0 / 50.5, 47.1 / 60.4 and 35.3 /
+       39.2 ns. Missed after three attempts (note 19), pending.
    * - R22
      - A2's tail is squeezed at turn-on at slow_cold.
      - costs margin
      - Headroom read at the end of the phase, turn-on printed.
-     - ``settle`` at slow_cold: X at 221 / 385 mV at turn-on (A1 / A2), tail
-       current 52% of its final value 10 ns after the edge, turn-on 36.9 /
-       32.9 ns.
+     - ``settle`` at slow_cold: X at 219 / 392 mV at turn-on (A1 / A2),
+       tail source 470 / 464 mV over the first 10 ns against 477 / 473 mV
+       at the end, turn-on 41.8 / 18.1 ns.
    * - R23
      - The folding node's window for pair, sink and cascode.
      - blocks headroom
@@ -254,7 +265,7 @@ matched mirrors and the benches on the built network), and from commit
      - The noise budget was set at tt, not at the capacitor corner.
      - costs margin
      - Budget stated at the worst corner.
-     - ``noise``: worst 286.4 uV at fast_hot, where cap_cmim bcs has 10%
+     - ``noise``: worst 291.7 uV at fast_hot, where cap_cmim bcs has 10%
        less capacitance.
 
 4. Corner crossings
@@ -292,14 +303,18 @@ where a bench prints both, and marks a miss with an asterisk.
 The divider (vcmdiv) holds vcm within 1 mV of VDD/2 at every crossing. The
 settling and CM ratio misses are those of the three corners (pending). The
 one new miss is the input pair's margin at fast_hot_low, 33.9 mV on A1's
-pair, against 54.8 mV at fast_hot (1.32 V). Its cause has not been
-analysed yet. It is listed in ``signoff/pending`` as crossing_headroom and is
+pair, against 54.8 mV at fast_hot (1.32 V), both on the schematic. The
+sweep was not run again with the extracted op-amp, on which opamp_op reads
+63.7 mV at fast_hot. The cause has not been analysed yet. It is listed in ``signoff/pending`` as crossing_headroom and is
 not mended.
 
 5. Runs
 -------
 
-Every result above is from the schematic with estimated wire loads outside
-the drawn op-amp, made by ``signoff sim signoff/atalf.toml BENCH --corner
-CORNER``, one bench at one corner per run, on the commits named. The benches
-bias the op-amps from the IP's own atalf_bias block.
+The results of section 3 come from CI's ``signoff run`` of commit 8a8a539
+(``.ci/run`` in a fresh clone), with the extracted atalf_amp in both op-amp
+positions and the other blocks from their schematics. Schematic figures,
+the results of sections 2 and 4, and the runs that the rows name were made
+by ``signoff sim signoff/atalf.toml BENCH --corner CORNER``, one bench at
+one corner per run, on the commits named. The benches bias the op-amps from
+the IP's own atalf_bias block.

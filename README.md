@@ -58,61 +58,63 @@ The figures in section 5 hold under the conditions below, which every bench appl
 
 ## 4. Status of the blocks
 
-The table gives the state of each block in this revision. A drawn block is checked by `signoff run signoff/atalf_amp.toml` (the kit's KLayout deck with its latch-up rules, Magic and netgen LVS, capacitance extraction).
+The table gives the state of each block in this revision. A drawn block is checked by `signoff run` of both configurations (the kit's KLayout deck with its latch-up rules, Magic and netgen LVS, capacitance extraction), and its extracted netlist takes its place in every bench.
 
 | block | schematic | drawn | DRC | LVS | extracted netlist simulated |
 |---|---|---|---|---|---|
-| atalf_amp (op-amp with CMFB) | yes | yes, 161.1 x 377.2 um | 0 errors | match, 92 devices | in its own configuration (amp_cm, both positions); not yet in the filter's benches |
+| atalf_amp (op-amp with CMFB) | yes | yes, 161.1 x 378.6 um | 0 errors | match, 86 devices | in every bench of both configurations, in both positions |
 | atalf_scnet | yes | no | | | |
 | atalf_bias | yes | no | | | |
 | atalf_clk | yes | no | | | |
 | atalf_vcm | yes | no | | | |
 
-The op-amp is a PMOS-input folded cascode with an NMOS common-source second stage, Miller compensated from each output to the first-stage output through an rppd nulling resistor. While it is off, every current path is cut at a rail (tail and loads by PMOS at VDD, fold sinks and second stage by NMOS at ground), so no switch sits at a mid-rail node. The cascode gate comes from a sink and cascode replica inside the cell. The CMFB is a switched-capacitor integrator whose output `cmc` drives half of the first-stage loads. The layout (doc/plots/layout.png, written by `make layout-plot`) places the input pair as a common-centroid quad with dummies, interdigitates sinks, loads and replica, and draws the compensation and CMFB capacitors as unit arrays with a ring of dummies.
+The op-amp is a PMOS-input folded cascode with an NMOS common-source second stage, Miller compensated from each output to the first-stage output through an rppd nulling resistor. While it is off, every current path is cut at a rail (tail and loads by PMOS at VDD, fold sinks and second stage by NMOS at ground), so no switch sits at a mid-rail node. The cascode gate comes from a sink and cascode replica inside the cell. The CMFB is a switched-capacitor integrator whose output `cmc` drives half of the first-stage loads. The layout (doc/plots/layout.png, written by `make layout-plot`) places the input pair as a common-centroid quad with dummies, interdigitates sinks, loads and replica, and draws the compensation and CMFB capacitors as unit arrays with a ring of dummies tied to vss.
 
 ## 5. Results
 
-The first table lists the specification's rows. CI's `signoff run` of commit f768513 gave the same figures. Every figure is from the schematic of commit 564876c with estimated wire loads outside atalf_amp, made by `signoff sim signoff/atalf.toml BENCH --corner CORNER --out build/pre/BENCH.CORNER` with one bench at one corner a run (`loop` from commit 35d753e, and `opamp_op` from commit 1ee7409, the benches changed after it). The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
+The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit 8a8a539 (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (kHz) | response | 460 to 540 | 499.8 | 498.3 | 498.3 | met |
-| gain at 50 kHz (dB) | response | -0.5 to 0.5 | -0.002 | 0.005 | -0.017 | met |
-| attenuation at 2 MHz (dB) | response | at least 20, tt | 22.50 | | | met |
-| tone gain at 100 kHz (dB) | tone | -0.5 to 0.5 | -0.006 | 0.001 | -0.022 | met |
-| THD, 100 kHz, 0.53 Vpp output (dB) | tone | at most -50 | -97.2 | -92.5 | -90.6 | met on the schematic |
-| power (mW) | tone | at most 1.0, tt | 0.924 | | | met |
-| output noise, 85 C, estimate (uV rms) | noise | at most 250 | 273.6 | 263.7 | 286.4 | missed |
-| output CM error (mV) | cm | at most 50 | 6.2 | 14.2 | 7.4 | met |
-| output CM error, 10 seeds (mV) | cm | at most 50 | 15.6 | 23.6 | 16.1 | met |
-| settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 34.0 / 50.5 | 47.1 / 60.4 | 35.3 / 39.2 | missed at tt and slow_cold |
-| DM phase margin, A1 / A2 (deg) | loop | at least 45 | 63.1 / 59.7 | 58.8 / 54.6 | 66.2 / 63.6 | met |
-| CM phase margin (deg) | loop | at least 45 | 69.9 | 68.3 | 69.4 | met |
-| bias start-up, 0.1 and 100 us ramps (uA) | startup | at least 4 | 9.63 | 5.85 | 14.96 | met |
+| -3 dB frequency (kHz) | response | 460 to 540 | 497.8 | 508.6 | 499.5 | met |
+| gain at 50 kHz (dB) | response | -0.5 to 0.5 | 0.009 | -0.012 | -0.035 | met |
+| attenuation at 2 MHz (dB) | response | at least 20, tt | 22.64 | | | met |
+| tone gain at 100 kHz (dB) | tone | -0.5 to 0.5 | -0.009 | 0.017 | -0.012 | met |
+| THD, 100 kHz, 0.53 Vpp output (dB) | tone | at most -50 | -97.8 | -73.3 | -74.3 | met |
+| power (mW) | tone | at most 1.0, tt | 0.957 | | | met |
+| output noise, 85 C, estimate (uV rms) | noise | at most 250 | 278.3 | 267.9 | 291.7 | missed |
+| output CM error, A1 / A2 (mV) | cm | at most 50 | 12.1 / 24.5 | 12.1 / 20.3 | 9.0 / 20.6 | met |
+| output CM error, 10 seeds, worst (mV) | cm | at most 50 | 36.6 | 32.6 | 32.3 | met |
+| settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 49.9 / 52.2 | 63.6 / 74.4 | 33.2 / 48.6 | missed |
+| DM phase margin, A1 / A2 (deg) | loop | at least 45 | 56.6 / 51.4 | 51.0 / 48.0 | 58.6 / 51.9 | met |
+| CM phase margin, A1 / A2 (deg) | loop | at least 45 | 65.0 / 64.0 | 63.5 / 62.5 | 63.9 / 62.9 | met |
+| bias start-up, 0.1 and 100 us ramps (uA) | startup | at least 4 | 9.66 | 5.88 | 14.99 | met |
 | model corner against transistors (%) | model | at most 3 | no model yet | | | pending |
 
-The project's own rows come from the same runs.
+The project's own rows come from the same run.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| CM error ratio a cycle after a cmc kick | cmratio | at most 0.5 | 1.28 | 9.12 | 0.75 | missed |
-| CM error after a 0 V start (mV) | cmratio | at most 50 | 6.9 | 15.4 | 7.3 | met |
-| CM error at the last sampling instant (mV) | settle | at most 50 | 5.7 | 11.4 | 7.2 | met |
-| THD tone output swing (Vpp) | tone | at least 0.5 | 0.530 | 0.530 | 0.529 | met |
-| least VDS - VDSAT of the signal path (mV) | opamp_op | at least 50 | 65.9 | 60.9 | 54.8 | met |
-| op-amp DC gain at the end of a phase (dB) | opamp_op | at least 60 | 73.1 | 76.4 | 69.4 | met |
-| smallest op-amp switch overdrive (mV) | opamp_op | at least 300 | 744 | 535 | 957 | met |
+| CM error ratio a cycle after a cmc kick | cmratio | at most 0.5 | 0.57 | 0.86 | 0.54 | missed |
+| CM error after a 0 V start (mV) | cmratio | at most 50 | 25.3 | 21.6 | 21.4 | met |
+| CM error at the last sampling instant (mV) | settle | at most 50 | 27.7 | 21.7 | 25.2 | met |
+| THD tone output swing (Vpp) | tone | at least 0.5 | 0.529 | 0.531 | 0.529 | met |
+| least VDS - VDSAT of the signal path (mV) | opamp_op | at least 50 | 63.7 | 57.6 | 63.7 | met |
+| op-amp DC gain at the end of a phase (dB) | opamp_op | at least 60 | 73.1 | 76.5 | 69.6 | met |
+| smallest op-amp switch overdrive (mV) | opamp_op | at least 300 | 742 | 535 | 956 | met |
 | CMFB input offset, sigma of 10 seeds (mV) | cmfb_offset | at most 3.3, tt | 2.45 | | | met |
-| start-up reading over the one 50 us later | startup | 0.95 to 1.05 | 0.991 | 0.977 | 0.998 | met |
-| input move at the sampling switch (% of step) | response | at most 0.1 | 1.1e-6 | 3.9e-8 | 5.5e-5 | met |
-| clock non-overlap (ns) | clkorder | at least 2 | 3.73 | 3.71 | 3.77 | met |
+| start-up reading over the one 50 us later | startup | 0.95 to 1.05 | 0.995 | 0.987 | 0.999 | met |
+| input move at the sampling switch (% of step) | response | at most 0.1 | 1.1e-6 | 7.5e-8 | 5.4e-5 | met |
+| clock non-overlap (ns) | clkorder | at least 2 | 3.72 | 3.68 | 3.77 | met |
 | delay of the delayed phases (ns) | clkorder | at least 0.5 | 0.97 | 1.17 | 0.90 | met |
 
-The drawn op-amp's own row is judged on its extracted netlist in both positions of the whole filter (`signoff run signoff/atalf_amp.toml` on commit 564876c, and `signoff sim signoff/atalf_amp.toml amp_cm --corner tt` on commit 1ee7409 with the shared fixture): the worst output CM error over the last ten sampling instants is 27.4, 23.6 and 24.0 mV at tt, slow_cold and fast_hot, and 27.5 mV at tt with the fixture (limit 50 mV).
+The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (design note 31). The CMFB offset row simulates the CMFB schematic alone.
 
-The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run above, remade by `python3 doc/plots/plot_response.py RUN_FOLDER` with that run's folder `build/pre/response.tt/spec/response/tt`, which needs matplotlib).
+The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of the same commit, is the worst output CM error over the last ten sampling instants of both positions: 27.4, 23.6 and 23.7 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (75.2 mV at tt) by that row and the crossed-over pair by LVS.
 
-`signoff/pending` holds both the rows that are not met, each with its best figure and reason, and the parts that are not built yet: the real-number model and its fault, and the extracted op-amp in the filter's own benches. The THD and settling rows are therefore judged on the schematic and not on the extracted op-amp.
+The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run of the same CI run, remade by `python3 doc/plots/plot_response.py RUN_FOLDER` with the run's folder `build/signoff/atalf/spec/response/tt`, which needs matplotlib).
+
+`signoff/pending` holds both the rows that are not met, each with its best figure and reason, and the parts that are not built yet: the real-number model and its fault.
 
 ## 6. Use
 
@@ -120,7 +122,7 @@ The measured sampled response at tt lies on the ideal capacitor network's (doc/p
 
 The project needs the sign-off command `signoff`, ngspice, KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-The whole-filter benches are the slow ones. At tt on the schematic one run of `tone` (the specification's 120 periods) takes about 7.5 minutes of CPU, `response` about 4, `cmratio` about 4, `loop` about 3, `cm` (26 periods) about 1.5 and `settle` about 1.5, and the others a minute or less (design note 14). The whole `.ci/run` of commit f768513 took 1642 s (27 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 171 CPU-minutes. That misses the aim of 150 CPU-minutes: the 33 runs of `cm` (10 seeds at each corner) take about 47 of them, `tone` about 22, and `amp_cm` on the extracted op-amp about 18. On two cores the same run needs at least 86 minutes. It ended SIGNOFF OPEN for `signoff/atalf.toml` (22 of 26 rows met, the other four in `signoff/pending`, the planted CMFB fault caught) and SIGNOFF PASS for `signoff/atalf_amp.toml`.
+The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit 8a8a539 took 1442 s (24 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 154.5 CPU-minutes, which misses the aim of 150. Its benches took, in CPU-minutes: cm 52.0 (33 runs with the 10 seeds at each corner), tone 22.8, cmratio 13.2, loop 11.6, settle 11.0, response 10.9, amp_cm 7.8, clkorder 6.4, opamp_op 4.6, startup 3.9, noise 0.6 and cmfb_offset 0.2 (design note 28). On two cores the same run needs about 78 minutes. It ended SIGNOFF OPEN for `signoff/atalf.toml` (22 of 26 rows met, the other four in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
 
 ## 7. Files
 
