@@ -668,7 +668,11 @@ With its `layout` key in `signoff/atalf.toml`, atalf_amp is simulated from
 its extraction in every bench that holds it. The extraction is flat, so the
 benches reach inner nets by their extracted names (`xdut.xa1.xcmfb_sum` for
 the schematic's xcmfb/sum), and it numbers its devices, so no bench reads a
-device by name. settle prints the tail source's least source-drain voltage
+device by name. Under the schematic names the first runs failed: cm stopped
+on "no such vector xdut.xa1.xcmfb.sum", and in cmratio the kick sources,
+tied to a node that no longer existed, crashed ngspice (`signoff sim
+signoff/atalf.toml BENCH --corner tt`, commit ae4185f with the layout key
+added). settle prints the tail source's least source-drain voltage
 over the first 10 ns in place of its current. opamp_op holds a schematic
 replica of the op-amp and CMFB with every net driven to the level of the
 same net in A1 or A2 and reads the replica's devices at that point; in a
@@ -676,8 +680,9 @@ check run at tt their VDS and VDSAT matched the extracted units to 1 nV.
 The noise bench takes each op-amp's term from the extracted cell and the
 role shares from the schematic op-amp beside it.
 
-Against the schematic (README section 5 and the runs in the earlier notes),
-the extracted op-amp moved these figures at the three corners: settling
+In CI's `signoff run` of commit 8a8a539 (README section 5), against the
+schematic figures of the earlier notes, the extracted op-amp moved these
+figures at the three corners: settling
 49.9 / 52.2, 63.6 / 74.4 and 33.2 / 48.6 ns (A1 / A2) against 34.0 / 50.5,
 47.1 / 60.4 and 35.3 / 39.2 ns; the DM phase margin 56.6 / 51.4, 51.0 /
 48.0 and 58.6 / 51.9 degrees against 63.1 / 59.7, 58.8 / 54.6 and 66.2 /

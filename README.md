@@ -108,7 +108,7 @@ The project's own rows come from the same run.
 | clock non-overlap (ns) | clkorder | at least 2 | 3.72 | 3.68 | 3.77 | met |
 | delay of the delayed phases (ns) | clkorder | at least 0.5 | 0.97 | 1.17 | 0.90 | met |
 
-The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (design note 31). The CMFB offset row simulates the CMFB schematic alone.
+The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (opamp_a1_uvrms against opamp_a1_schematic_uvrms, and the same for A2, as the noise bench printed them in the same run; design note 31). The CMFB offset row simulates the CMFB schematic alone.
 
 The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of the same commit, is the worst output CM error over the last ten sampling instants of both positions: 27.4, 23.6 and 23.7 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (75.2 mV at tt) by that row and the crossed-over pair by LVS.
 
@@ -122,7 +122,7 @@ The measured sampled response at tt lies on the ideal capacitor network's (doc/p
 
 The project needs the sign-off command `signoff`, ngspice, KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit 8a8a539 took 1442 s (24 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 154.5 CPU-minutes, which misses the aim of 150. Its benches took, in CPU-minutes: cm 52.0 (33 runs with the 10 seeds at each corner), tone 22.8, cmratio 13.2, loop 11.6, settle 11.0, response 10.9, amp_cm 7.8, clkorder 6.4, opamp_op 4.6, startup 3.9, noise 0.6 and cmfb_offset 0.2 (design note 28). On two cores the same run needs about 78 minutes. It ended SIGNOFF OPEN for `signoff/atalf.toml` (22 of 26 rows met, the other four in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
+The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit 8a8a539 took 1442 s (24 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 154.5 CPU-minutes, which misses the aim of 150. Its benches took, in CPU-minutes: cm 52.0 (33 runs with the 10 seeds at each corner), tone 22.8, cmratio 13.2, loop 11.6, settle 11.0, response 10.9, amp_cm 7.8, clkorder 6.4, opamp_op 4.6, startup 3.9, noise 0.6 and cmfb_offset 0.2 (design note 28). On two cores it would need at least 77 minutes by its CPU time; it was not run there. It ended SIGNOFF OPEN for `signoff/atalf.toml` (22 of 26 rows met, the other four in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
 
 ## 7. Files
 
