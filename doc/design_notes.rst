@@ -696,3 +696,29 @@ THD at slow_cold and fast_hot is -73.3 and -74.3 dB at reltol 1e-3 (-92.5
 and -90.6 dB on the schematic at 1e-4). Only the tt tone was compared with
 a 1e-5 run (note 28), so how far these two figures are set by the
 tolerance is not known. Both lie far under the -50 dB row.
+
+32. Bias settling and the CPU time of the whole run
+---------------------------------------------------
+
+The bias set the record of every whole-filter bench (note 28): in a 6 us
+run of the cm deck at tt (`signoff sim signoff/atalf.toml cm --corner tt`
+with the record lengthened by hand, commit c3f5470) vbc was still 5.6 mV
+under its final level at 2.5 us, and A1's output CM was 1.6 mV short of its
+final -12.5 mV. The bias alone, with a 0.25 us supply ramp, settled with a
+time constant of about 0.5 us. Its vbn node carried a 1.84 pF bypass, left
+from the first cut, where the op-amp's sinks took their gate from vbn. Since
+the op-amp makes its sink gate from its own replica, vbn drives nothing
+outside the core, and the capacitor was a second pole inside the core's
+positive-feedback loop. Without it the core settles twice as fast: vbc is
+within 1.6 mV of its final level at 2 us against 10.1 mV, and a 20 uA, 10 ns
+test kick on vbp recovers no slower than before, with no ringing (bias alone
+in ngspice at tt). The final levels moved by under 0.1 mV.
+
+In the 6 us cm run without the capacitor, A1's CM was within 0.4 mV of its
+final value at 2.43 us, as it had been at 3.18 us before. cm therefore ends
+at 2.53 us in place of 3.28 us and reads 12.05 / 24.44 mV (A1 / A2) at tt
+against 12.06 / 24.50 mV, and amp_cm reads the last 10 of 26 cycles in
+place of 40, 27.2 mV at tt against 27.4 mV (`signoff sim ... --corner tt`).
+A settle run with 14 ordinary cycles before the stretched phases gave
+settling within 0.2 ns of the 24-cycle run and a CM sample 1.2 mV lower;
+settle keeps its 24 cycles.
