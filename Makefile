@@ -8,7 +8,8 @@ CONFIG   := signoff/atalf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all response caps check-caps layout layout-plot pytest test signoff bench crossings clean
+.PHONY: all response caps check-caps model model-check layout layout-plot pytest test signoff bench \
+        crossings clean
 
 # -----------------------------------------------------------------------------
 # Typical response
@@ -29,6 +30,22 @@ caps:
 
 check-caps:
 	$(PYTHON) circuits/atalf_scnet_design.py --check
+
+# -----------------------------------------------------------------------------
+# Real-number model
+# -----------------------------------------------------------------------------
+MODEL_BUILD := build/model
+MODEL_TB    := $(MODEL_BUILD)/atalf_filter_tb.vvp
+
+model: $(MODEL_TB)
+
+$(MODEL_TB): model/atalf_filter.sv model/atalf_filter_tb.sv
+	@mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+# corners of the design script's exact capacitors, ideal and with finite gain
+model-check: model
+	$(PYTHON) model/design_params.py $(MODEL_TB) $(MODEL_BUILD)
 
 # -----------------------------------------------------------------------------
 # Drawn op-amp with its CMFB
@@ -57,7 +74,7 @@ signoff: layout
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: check-caps pytest signoff
+test: check-caps model-check pytest signoff
 
 # -----------------------------------------------------------------------------
 # Corner crossings (outside CI)
