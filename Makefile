@@ -52,7 +52,10 @@ model-check: model
 # -----------------------------------------------------------------------------
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-KLAYOUT_RUN    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/atalf_amp.py
+# The kit's PCell library writes and deletes fixed file names in the temporary
+# folder, so two builds at once (the planted faults) need folders of their own.
+KLAYOUT_TMP    := $(CURDIR)/build/layout/tmp
+KLAYOUT_RUN    := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/atalf_amp.py
 
 layout:
 	$(KLAYOUT_RUN)

@@ -20,7 +20,7 @@ option numdgt=12
 * one mismatch sample stopped on a too small timestep, which 1 TOhm from
 * every node to ground avoids (design note 28).
 option reltol=1e-3 rshunt=1e12
-tran 2n 2.53u 0 10n
+tran 2n 3.28u 0 10n
 wrdata wave.dat v(vdd) v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xa1.xcmfb_sum) v(xdut.xa2.xcmfb_sum)
 .endc
 

@@ -59,9 +59,10 @@ XMOFFQ   q              enb   vss            vss sg13_lv_nmos w=0.3u  l=0.13u as
 * -----------------------------------------------------------------------------
 * Sized against the op-amps' series-switch kicks. At each turn-on vbp dips
 * about 14 mV and recovers within 10 ns, well inside the settling window.
-* vbn drives nothing outside the core, so it has no bypass: a capacitor there
-* is a second pole in the core's loop and doubles its settling time.
 XCBP     vbp            vdd                      cap_cmim w=73u l=73u                                               $ 8.0 pF
+* vbn drives nothing outside the core, and this bypass doubles the core's
+* settling time. Its removal is open (design note 32).
+XCBN     vbn            vss                      cap_cmim w=35u l=35u                                               $ 1.84 pF
 XCBC     vbc            vss                      cap_cmim w=51.6u l=51.6u                                           $ 4.0 pF
 
 * wire loads

@@ -700,25 +700,39 @@ tolerance is not known. Both lie far under the -50 dB row.
 32. Bias settling and the CPU time of the whole run
 ---------------------------------------------------
 
-The bias set the record of every whole-filter bench (note 28): in a 6 us
+The bias sets the record of every whole-filter bench (note 28): in a 6 us
 run of the cm deck at tt (`signoff sim signoff/atalf.toml cm --corner tt`
 with the record lengthened by hand, commit c3f5470) vbc was still 5.6 mV
 under its final level at 2.5 us, and A1's output CM was 1.6 mV short of its
-final -12.5 mV. The bias alone, with a 0.25 us supply ramp, settled with a
-time constant of about 0.5 us. Its vbn node carried a 1.84 pF bypass, left
+final -12.5 mV. The bias alone, with a 0.25 us supply ramp, settles with a
+time constant of about 0.5 us. Its vbn node carries a 1.84 pF bypass, left
 from the first cut, where the op-amp's sinks took their gate from vbn. Since
 the op-amp makes its sink gate from its own replica, vbn drives nothing
-outside the core, and the capacitor was a second pole inside the core's
+outside the core, and the capacitor is a second pole inside the core's
 positive-feedback loop. Without it the core settles twice as fast: vbc is
 within 1.6 mV of its final level at 2 us against 10.1 mV, and a 20 uA, 10 ns
 test kick on vbp recovers no slower than before, with no ringing (bias alone
-in ngspice at tt). The final levels moved by under 0.1 mV.
+in ngspice at tt). The final levels move by under 0.1 mV, and the cm deck
+without it reaches A1's final CM within 0.4 mV at 2.43 us.
 
-In the 6 us cm run without the capacitor, A1's CM was within 0.4 mV of its
-final value at 2.43 us, as it had been at 3.18 us before. cm therefore ends
-at 2.53 us in place of 3.28 us and reads 12.05 / 24.44 mV (A1 / A2) at tt
-against 12.06 / 24.50 mV, and amp_cm reads the last 10 of 26 cycles in
-place of 40, 27.2 mV at tt against 27.4 mV (`signoff sim ... --corner tt`).
-A settle run with 14 ordinary cycles before the stretched phases gave
-settling within 0.2 ns of the 24-cycle run and a CM sample 1.2 mV lower;
-settle keeps its 24 cycles.
+With the capacitor removed, cm cut to 2.53 us and amp_cm to 26 cycles
+(commit 72ca01a), CI's run failed in three ways. The response run at
+fast_hot and one cm seed at fast_hot stopped on a too small timestep at the
+phi1 node, at 2.38 and 2.13 us. Rerun by hand, both decks completed with a
+1 ns maximum step (response) or a 2 ns one (cm), and with reltol 5e-4. The
+cmfb_offset row read 3.61 mV sigma over its 10 seeds against 3.3, where it
+had read 2.45 mV. That bench holds no vbn load at all: the capacitor was a
+mismatch-carrying device ahead of the CMFB in the deck, so its removal
+shifted every later device's draw, and the 10 seeds became other samples of
+the same amplifier. Over 300 seeds the CMFB offset is 2.66 mV sigma at tt,
+so a 10-seed estimate exceeds 3.3 mV in about one draw in eight. Loads of
+2u/1.5u in place of 2u/1u gave 2.00 mV over 300 seeds, but in the extracted
+cell, without the capacitor, they took the DM phase margin at tt to 45.2 degrees and the CM ratio to
+0.96, so they were not taken. The capacitor is therefore kept for now, and
+cm is back at 3.28 us. amp_cm keeps its 26 cycles, so that it reads the
+drawn cell at the same point of the bias's settling as cm reads the filter.
+The CMFB offset margin and the vbn bypass stay open together, because
+removing the capacitor is only safe once the offset row holds for any draw.
+
+This is the third recorded attempt on the CPU time of the whole run, after
+the record lengths of note 14 and the tolerances of note 28.
