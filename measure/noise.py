@@ -75,14 +75,19 @@ def extracted_amp(text):
         raise MeasureError("the extracted atalf_amp has no net cmc")
 
 
-def noise_deck(header, netlist, typical_caps, position, data, view="extracted"):
-    """The capacitors are drawn at their typical size, since the kit's cap corner scales them."""
+def loop_lines(header, netlist, typical_caps, position, view="extracted", offset=False):
+    """Supply, bias, op-amp and capacitors of the on-state loop, with its DC servos.
+
+    The capacitors are drawn at their typical size, since the kit's cap corner
+    scales them. With offset, the x servo subtracts v(offset), which a DC sweep
+    of Voffset uses to move the differential output.
+    """
     if view not in AMPLIFIERS:
         raise MeasureError(f"unknown op-amp view {view!r}")
     amplifier, cmc = AMPLIFIERS[view]
     feedback, inputs, load = position_caps(typical_caps, position)
+    shift = (" - v(offset)", " + v(offset)") if offset else ("", "")
     lines = [
-        f"ATALF noise: {position} op-amp ({view}) in its on-state loop",
         f".include {header}",
         f".include {netlist}",
         "Vdd vdd 0 {vdd}",
@@ -95,13 +100,17 @@ def noise_deck(header, netlist, typical_caps, position, data, view="extracted"):
         cmim("clp", "outp", "0", load),
         cmim("cln", "outn", "0", load),
         "Vsrc src 0 dc 0 ac 1",
+    ]
+    if offset:
+        lines.append("Voffset offset 0 dc 0")
+    lines += [
         # The x nodes and the CMFB integrator have no DC path in the on phase.
         # Ideal sources behind 1 GH inductors set the operating point (x at
         # ground in common mode, output CM at VDD/2) and are open circuits
         # above 1 kHz, where the noise is read. The x servo takes the
         # differential output only: a common-mode path there latches.
-        "Bshp shp 0 V = (v(outp) - v(outn)) / 2",
-        "Bshn shn 0 V = (v(outn) - v(outp)) / 2",
+        f"Bshp shp 0 V = (v(outp) - v(outn){shift[0]}) / 2",
+        f"Bshn shn 0 V = (v(outn) - v(outp){shift[1]}) / 2",
         "Lshp shp xn 1e9",
         "Lshn shn xp 1e9",
         "Bcmc cmcd 0 V = {vdd} / 2 * (1 - tanh(50 * ((v(outp) + v(outn)) / 2 - {vdd} / 2)))",
@@ -109,6 +118,16 @@ def noise_deck(header, netlist, typical_caps, position, data, view="extracted"):
         # rshunt lets the operating point converge at slow_cold
         ".option rshunt=1e12",
         ".nodeset v(vbp)={vdd - 0.5} v(vbn)=0.45 v(outp)={vdd / 2} v(outn)={vdd / 2}",
+    ]
+    return lines
+
+
+def noise_deck(header, netlist, typical_caps, position, data, view="extracted"):
+    loop = loop_lines(header, netlist, typical_caps, position, view)
+    cmc = AMPLIFIERS[view][1]
+    lines = [
+        f"ATALF noise: {position} op-amp ({view}) in its on-state loop",
+        *loop,
         ".control",
         "op",
         f"print v(outp) v(outn) v(xp) v(xn) v({cmc}) v(vbp) v(vbn)",
@@ -186,23 +205,29 @@ def split_spectra(frequency, total, components, tolerance=SUM_TOLERANCE, roles=G
     return total ** 2 - flicker, flicker, groups
 
 
-def opamp_noise(header, netlist, typical_caps, position, folder, view="extracted"):
-    stem = f"noise_{position}_{view}"
+def run_deck(folder, stem, text, timeout=900):
+    """Run one deck by ngspice in folder and return its log; fail on any error."""
     deck = os.path.join(folder, f"{stem}.sp")
-    data = f"{stem}.dat"
-    if os.path.exists(os.path.join(folder, data)):
-        os.remove(os.path.join(folder, data))
     with open(deck, "w") as handle:
-        handle.write(noise_deck(header, netlist, typical_caps, position, data, view))
+        handle.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=900)
+                            capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{stem}.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
         raise MeasureError(f"ngspice failed on {deck}")
+    return log
+
+
+def opamp_noise(header, netlist, typical_caps, position, folder, view="extracted"):
+    stem = f"noise_{position}_{view}"
+    data = f"{stem}.dat"
+    if os.path.exists(os.path.join(folder, data)):
+        os.remove(os.path.join(folder, data))
+    log = run_deck(folder, stem, noise_deck(header, netlist, typical_caps, position, data, view))
     outputs = [parse_value(log, f"v({node})") for node in ("outp", "outn")]
     supply = float(os.environ["SIGNOFF_VDD"])
     if any(abs(value - supply / 2) > 0.05 for value in outputs):
