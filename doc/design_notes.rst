@@ -736,3 +736,25 @@ removing the capacitor is only safe once the offset row holds for any draw.
 
 This is the third recorded attempt on the CPU time of the whole run, after
 the record lengths of note 14 and the tolerances of note 28.
+
+33. Settling run of the model's parameters
+------------------------------------------
+
+The model takes each op-amp's settling error from a short run of the whole
+filter with one stretched phase per op-amp (`measure.model`). Its first
+version ran 14 ordinary cycles before the stretched phases, sized while the
+bias was run without its vbn bypass (note 32). With the bias as built, the
+run at slow_cold stopped on its own check: A2's output CM was 373 mV from
+VDD/2 at the two ordinary samples before the stretched phase
+(`signoff sim signoff/atalf.toml model_corner --corner slow_cold`, commit
+a1f9ba2). The run now keeps the 24 ordinary cycles of the settle bench, and
+model_corner gives 501.08 kHz and +0.049 dB at slow_cold. model then reads
+0.93% at slow_cold (model 501.08 kHz, transistors 505.81 kHz) and 0.09% at
+fast_hot (499.35 against 499.80 kHz) (`signoff sim signoff/atalf.toml model
+--corner C`, commit 44603fa).
+
+At slow_cold the settling shares come out negative (-0.0013 for A1 and
+-0.0043 for A2): the output at the ordinary sampling instant lies beyond the
+level that the stretched phase settles to. The response bench puts its step
+at cycle 10, before the output CM has settled at slow_cold, which may account
+for part of the transistors' higher corner there. That was not run.
