@@ -118,9 +118,9 @@ The measured sampled response at tt lies on the ideal capacitor network's (doc/p
 
 ## 6. Use
 
-`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz), and takes about four minutes. `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), draws the op-amp (`make layout`, which writes `build/layout/atalf_amp.gds`) and runs `signoff run` on each configuration in `signoff/`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner. Each run leaves its figures in `build/signoff/CONFIG.sim.BENCH/spec/` (`table.md`, `values.csv`) and each run's deck and log beside them; `signoff run` leaves `build/signoff/CONFIG/report.json`. `make crossings` runs the block benches at eight corner crossings outside CI and writes `build/crossings/table.md`.
+`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz), and takes about four minutes. `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), draws the op-amp (`make layout`, which writes `build/layout/atalf_amp.gds`) and runs `signoff run` on each configuration in `signoff/`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner. `make model` compiles the real-number model (`model/atalf_filter.sv`) and its testbench with Icarus Verilog, and `make model-check`, which `make test` runs first, holds the model's corner to the design script's within 0.1%, once with ideal op-amps and once with a finite gain and settling error. `make linearity` and `make noise-spectrum` run the model's long records at the three corners outside CI, with parameter sets from the `model_corner` bench, and write `build/long/linearity.md` and `build/long/noise.md`. Each run leaves its figures in `build/signoff/CONFIG.sim.BENCH/spec/` (`table.md`, `values.csv`) and each run's deck and log beside them; `signoff run` leaves `build/signoff/CONFIG/report.json`. `make crossings` runs the block benches at eight corner crossings outside CI and writes `build/crossings/table.md`.
 
-The project needs the sign-off command `signoff`, ngspice, KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
 The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit 8a8a539 took 1442 s (24 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 154.5 CPU-minutes, which misses the aim of 150. Its benches took, in CPU-minutes: cm 52.0 (33 runs with the 10 seeds at each corner), tone 22.8, cmratio 13.2, loop 11.6, settle 11.0, response 10.9, amp_cm 7.8, clkorder 6.4, opamp_op 4.6, startup 3.9, noise 0.6 and cmfb_offset 0.2 (design note 28). On two cores it would need at least 77 minutes by its CPU time; it was not run there. It ended SIGNOFF OPEN for `signoff/atalf.toml` (22 of 26 rows met, the other four in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
 
@@ -130,9 +130,10 @@ The whole-filter benches are the slow ones, and both op-amp positions hold the e
 |---|---|
 | circuits/ | the blocks, and the capacitor design script |
 | layout/ | the klayout.db script that draws atalf_amp |
+| model/ | the real-number SystemVerilog model, its self-checking testbench and the script that writes its check parameters |
 | benches/ | ngspice testbenches, one per figure group, and the whole-filter fixture |
 | measure/ | Python measurements that the benches call (sampling, spectrum, response, common mode, noise estimate) |
 | tests/ | measurement tests (`cases/` holds their input files, `faults/` the planted faults) |
 | signoff/ | the locked limits, the sign-off configurations of the filter and of the drawn op-amp, and the pending list |
 | sweeps/ | the corner crossings run by `make crossings` |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |
