@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
 .PHONY: all response caps check-caps model model-check layout layout-plot pytest test signoff bench \
-        crossings clean
+        crossings linearity noise-spectrum clean
 
 # -----------------------------------------------------------------------------
 # Typical response
@@ -104,6 +104,44 @@ build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice)
 	    echo >> $@.part; \
 	done
 	@mv $@.part $@
+
+# -----------------------------------------------------------------------------
+# Long model records against the transistors (outside CI)
+# -----------------------------------------------------------------------------
+LONG          := build/long
+LONG_CORNERS  := tt slow_cold fast_hot
+LONG_CIRCUITS := $(wildcard circuits/*.spice) build/layout/atalf_amp.gds
+
+linearity: model $(LONG_CORNERS:%=$(LONG)/model_corner.%.log) $(LONG_CORNERS:%=$(LONG)/tone.%.log)
+	$(PYTHON) -m measure.long_record linearity $(LONG)
+	$(PYTHON) doc/plots/plot_linearity.py $(LONG)
+
+noise-spectrum: model $(LONG_CORNERS:%=$(LONG)/model_corner.%.log) $(LONG_CORNERS:%=$(LONG)/noise.%.log)
+	$(PYTHON) -m measure.long_record noise $(LONG)
+	$(PYTHON) doc/plots/plot_noise_spectrum.py $(LONG)
+
+build/layout/atalf_amp.gds:
+	$(KLAYOUT_RUN)
+
+# A missed row makes signoff sim exit non-zero (noise misses its row at every
+# corner), so a run counts as failed only when its log holds no figures. The
+# log is the stamp of the run folder beside it.
+define LONG_SIM
+	@mkdir -p $(LONG)
+	@rm -rf $(LONG)/$(1).$(2) $@.part
+	-$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --samples 0 -j 1 --out $(LONG)/$(1).$(2) > $@.part 2>&1
+	@grep -q "^$(1) $(2)[ :]" $@.part || { echo "$(1) at $(2) failed, see $@.part" >&2; exit 1; }
+	@mv $@.part $@
+endef
+
+$(LONG)/tone.%.log: benches/tone.sp benches/filter_fixture.inc measure/tone.py $(LONG_CIRCUITS)
+	$(call LONG_SIM,tone,$*)
+
+$(LONG)/noise.%.log: measure/noise.py measure/noise_ktc.py measure/transfer.py $(LONG_CIRCUITS)
+	$(call LONG_SIM,noise,$*)
+
+$(LONG)/model_corner.%.log: measure/model.py $(LONG_CIRCUITS)
+	$(call LONG_SIM,model_corner,$*)
 
 clean:
 	rm -rf build

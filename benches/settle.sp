@@ -69,6 +69,7 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 + v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern)
 + v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw)
 + v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
++ v(phi1) v(phi2)
 
 * -----------------------------------------------------------------------------
 * Measurements
@@ -89,6 +90,7 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 * the CM drifts there.
 .control
 tran 50p $&tend 0 1n
+wrdata settle.dat v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern) v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern) v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw) v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
 let dt    = time[1] - time[0]
 let index = vector(length(time))
