@@ -1,7 +1,7 @@
 # =============================================================================
 # plot_cm_seeds.py : output CM error of the mismatch seeds
 # =============================================================================
-"""Writes cm_seeds.png from the cm runs with 10 mismatch seeds at each corner.
+"""Writes cm_seeds.png from the cm runs with 10 mismatch seeds at the corners given.
 
 Each folder is a cm bench folder holding CORNER_sample_N run folders, made by
 `signoff sim signoff/atalf.toml cm --corner C --samples 10 -j 1 --out
@@ -31,7 +31,11 @@ SAMPLE = re.compile(r"^(" + "|".join(CORNERS) + r")_sample_([0-9]+)$")
 
 
 def seed_errors(folders):
-    """Signed A1 and A2 errors of every seed, by corner, and the netlist of the runs."""
+    """Signed A1 and A2 errors of every seed, by corner, and the netlist of the runs.
+
+    A corner that the folders hold must have every seed, since a run that
+    failed leaves no post.log.
+    """
     errors = {corner: {} for corner in CORNERS}
     netlists = set()
     for folder in folders:
@@ -48,6 +52,9 @@ def seed_errors(folders):
             figures = read_figures(os.path.join(run, "post.log"), FIGURES)
             errors[corner][seed] = (figures["err_signed_a1_mv"], figures["err_signed_a2_mv"])
             netlists.add(netlist_of(run))
+    errors = {corner: seeds for corner, seeds in errors.items() if seeds}
+    if not errors:
+        raise MeasureError(f"no CORNER_sample_N run folders in {', '.join(folders)}")
     for corner, seeds in errors.items():
         if sorted(seeds) != list(range(1, SEEDS + 1)):
             raise MeasureError(f"{corner}: seeds {sorted(seeds)} found, 1 to {SEEDS} needed")
@@ -67,20 +74,20 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     spread = np.linspace(-0.12, 0.12, SEEDS)
     for position, (amp, colour, offset) in enumerate((("A1", "C0", -0.17), ("A2", "C3", 0.17))):
-        for place, corner in enumerate(CORNERS):
+        for place, corner in enumerate(errors):
             values = [errors[corner][seed][position] for seed in range(1, SEEDS + 1)]
             axis.plot(place + offset + spread / 2, values, "o", color=colour, markersize=4,
                       label=amp if place == 0 else None)
     for limit in (-LIMIT, LIMIT):
         axis.axhline(limit, color="0.5", linewidth=0.8, linestyle="--")
     axis.axhline(0, color="0.8", linewidth=0.8)
-    axis.set_xticks(range(len(CORNERS)), CORNERS)
-    axis.set_xlim(-0.6, len(CORNERS) - 0.4)
+    axis.set_xticks(range(len(errors)), list(errors))
+    axis.set_xlim(-0.6, len(errors) - 0.4)
     axis.set_ylabel("output CM - VDD/2 (mV)")
     axis.grid(True, axis="y", color="0.92")
     axis.legend(fontsize=7, frameon=False, loc="lower right")
-    axis.set_title(f"Output CM error at the last sampling instants, {SEEDS} mismatch seeds "
-                   f"a corner, cm runs ({netlist})", fontsize=8)
+    axis.set_ylim(-1.2 * LIMIT, 1.2 * LIMIT)
+    axis.set_title(f"Output CM error, {SEEDS} mismatch seeds a corner, cm runs ({netlist})", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, pil_kwargs={"optimize": True})
     plt.close(figure)
