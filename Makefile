@@ -127,13 +127,14 @@ build/layout/atalf_amp.gds:
 	$(KLAYOUT_RUN)
 
 # A missed row makes signoff sim exit non-zero (noise misses its row at every
-# corner), so a run counts as failed only when its log holds no figures. The
+# corner), so a run counts as failed only when its log holds no figures after
+# the bench and corner, where a failed run prints the simulator's error. The
 # log is the stamp of the run folder beside it.
 define LONG_SIM
 	@mkdir -p $(LONG)
 	@rm -rf $(LONG)/$(1).$(2) $@.part
 	-$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --samples 0 -j 1 --out $(LONG)/$(1).$(2) > $@.part 2>&1
-	@grep -q "^$(1) $(2)[ :]" $@.part || { echo "$(1) at $(2) failed, see $@.part" >&2; exit 1; }
+	@grep -Eq "^$(1) $(2)[^:]*: [a-z0-9_]+=" $@.part || { echo "$(1) at $(2) failed, see $@.part" >&2; exit 1; }
 	@mv $@.part $@
 endef
 
@@ -143,7 +144,7 @@ $(LONG)/tone.%.log: benches/tone.sp benches/filter_fixture.inc measure/tone.py $
 $(LONG)/noise.%.log: measure/noise.py measure/noise_ktc.py measure/transfer.py $(LONG_CIRCUITS)
 	$(call LONG_SIM,noise,$*)
 
-$(LONG)/model_corner.%.log: measure/model.py $(LONG_CIRCUITS)
+$(LONG)/model_corner.%.log: measure/model.py measure/model_run.py measure/noise.py $(LONG_CIRCUITS)
 	$(call LONG_SIM,model_corner,$*)
 
 clean:

@@ -116,6 +116,21 @@ def netlist_of(run_folder):
     raise MeasureError(f"{path} holds neither the extracted atalf_amp nor atalf_opamp")
 
 
+def run_temperature(run_folder):
+    """The .temp line of the header that signoff wrote for a command bench's run."""
+    path = os.path.join(run_folder, "header.spice")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no header.spice in {run_folder}")
+    with open(path) as handle:
+        found = re.findall(r"^\.temp\s+(\S+)\s*$", handle.read(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasureError(f"{path} holds {len(found)} .temp lines")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: .temp {found[0]!r} is not a number")
+
+
 def one_folder(pattern):
     found = sorted(path for path in glob.glob(pattern) if os.path.isdir(path))
     if len(found) != 1:
@@ -388,11 +403,20 @@ def noise_report(sources, results):
         "",
         "The parameter set and the noise run of each corner are listed below.",
         "",
-        "| corner | model parameters | noise bench run | bench temperature (C) |",
-        "|---|---|---|---|",
+        "| corner | model parameters | temperature of the parameters (C) | noise bench run "
+        "| bench temperature (C) |",
+        "|---|---|---|---|---|",
     ]
     for corner, result in results.items():
-        lines.append(f"| {corner} | {sources[corner][0]} | {sources[corner][1]} | {result['bench_temp']} |")
+        lines.append(f"| {corner} | {sources[corner][0]} | {result['model_temp']} | {sources[corner][1]} | "
+                     f"{result['bench_temp']} |")
+    lines += [
+        "",
+        "The noise bench runs at 85 C at every corner, as its row asks, while the block simulations "
+        "behind the parameters run at the corner's own temperature. Where the two differ, the kT/C "
+        "part of the model scales with the absolute temperature and the op-amp part follows the "
+        "op-amp's bias at that temperature.",
+    ]
     lines += [
         "",
         "## 2. Output noise, 1 to 500 kHz",
@@ -474,8 +498,11 @@ def run_noise(folder, parameter_files):
     for corner in CORNERS:
         bench_folder = one_folder(os.path.join(folder, f"noise.{corner}", "spec", "noise", f"{corner}*"))
         bench = read_figures(os.path.join(bench_folder, "command.log"), NOISE_FIGURES)
-        temperature = re.search(r"_temp_(-?[0-9.]+)$", bench_folder)
         parameters = read_parameters(parameter_files[corner])
+        if os.path.normpath(parameter_files[corner]) == os.path.normpath(parameter_path(folder, corner)):
+            model_temperature = f"{run_temperature(os.path.dirname(parameter_files[corner])):g}"
+        else:
+            model_temperature = "not known (hand-made set)"
         sources[corner] = (parameter_files[corner], bench_folder)
         records = noise_records(parameters, os.path.join(folder, "model", corner))
         frequency, values = density(records)
@@ -491,7 +518,8 @@ def run_noise(folder, parameter_files):
             "difference_white_pct": 100 * (model / white - 1),
             "ktc_uvrms": bench["ktc_uvrms"], "opamp_uvrms": bench["opamp_uvrms"],
             "opamp_flicker_uvrms": bench["opamp_flicker_uvrms"],
-            "bench_temp": temperature.group(1) if temperature else "corner",
+            "bench_temp": f"{run_temperature(bench_folder):g}",
+            "model_temp": model_temperature,
             "parameters": parameter_files[corner],
         }
 

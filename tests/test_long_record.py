@@ -210,3 +210,13 @@ def test_cells_name_the_op_amp(tmp_path):
     (tmp_path / "cells.spice").write_text(flat.replace("cmc", "net1"))
     with pytest.raises(MeasureError, match="neither"):
         long_record.netlist_of(str(tmp_path))
+
+
+def test_run_temperature_comes_from_the_header(tmp_path):
+    with pytest.raises(MeasureError, match="no header.spice"):
+        long_record.run_temperature(str(tmp_path))
+    (tmp_path / "header.spice").write_text("* tt temp=85\n.option seed=1\n.temp 85\n.param vdd=1.2\n")
+    assert long_record.run_temperature(str(tmp_path)) == 85
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.2\n")
+    with pytest.raises(MeasureError, match="0 .temp lines"):
+        long_record.run_temperature(str(tmp_path))
