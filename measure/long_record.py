@@ -453,13 +453,16 @@ def parameter_origin(folder, files):
     return "hand-made parameter files " + ", ".join(sorted({os.path.basename(path) for path in files.values()}))
 
 
-def given_parameters(folder, pairs):
+def given_parameters(folder, pairs, corners=CORNERS):
     """Parameter file of each corner: the model_corner run's, or one named on the command line."""
-    paths = {corner: parameter_path(folder, corner) for corner in CORNERS}
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown or not corners:
+        raise MeasureError(f"corners {list(corners)}: each must be one of {CORNERS}")
+    paths = {corner: parameter_path(folder, corner) for corner in corners}
     for pair in pairs or ():
         corner, _, path = pair.partition("=")
-        if corner not in CORNERS or not path:
-            raise MeasureError(f"--params {pair}: expected CORNER=FILE with a corner of {CORNERS}")
+        if corner not in paths or not path:
+            raise MeasureError(f"--params {pair}: expected CORNER=FILE with a corner of {tuple(paths)}")
         paths[corner] = path
     return paths
 
@@ -467,7 +470,7 @@ def given_parameters(folder, pairs):
 def run_linearity(folder, parameter_files):
     sources, gains, rows, transistors = {}, {}, [], {}
     os.makedirs(os.path.join(folder, "records"), exist_ok=True)
-    for corner in CORNERS:
+    for corner in parameter_files:
         tone_folder = os.path.join(folder, f"tone.{corner}", "spec", "tone", corner)
         _, figures = transistor_tone(tone_folder)
         figures["netlist"] = netlist_of(tone_folder)
@@ -483,7 +486,7 @@ def run_linearity(folder, parameter_files):
     write_csv(os.path.join(folder, "linearity.csv"), rows)
     with open(os.path.join(folder, "linearity.md"), "w") as handle:
         handle.write(linearity_report(sources, gains, rows, transistors))
-    for corner in CORNERS:
+    for corner in parameter_files:
         for row in rows:
             if row["corner"] == corner:
                 print(f"{corner:<10s} {row['target_vpp']:.1f} Vpp noise {row['noise']:<3s} "
@@ -495,7 +498,7 @@ def run_linearity(folder, parameter_files):
 
 def run_noise(folder, parameter_files):
     sources, results, spectra = {}, {}, {}
-    for corner in CORNERS:
+    for corner in parameter_files:
         bench_folder = one_folder(os.path.join(folder, f"noise.{corner}", "spec", "noise", f"{corner}*"))
         bench = read_figures(os.path.join(bench_folder, "command.log"), NOISE_FIGURES)
         parameters = read_parameters(parameter_files[corner])
@@ -526,9 +529,9 @@ def run_noise(folder, parameter_files):
     shown = frequency <= TOP
     with open(os.path.join(folder, "noise_spectrum.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["frequency_hz", *(f"{corner}_v2_per_hz" for corner in CORNERS)])
+        writer.writerow(["frequency_hz", *(f"{corner}_v2_per_hz" for corner in spectra)])
         for index in np.nonzero(shown)[0]:
-            writer.writerow([f"{frequency[index]:.6g}", *(f"{spectra[corner][index]:.6e}" for corner in CORNERS)])
+            writer.writerow([f"{frequency[index]:.6g}", *(f"{spectra[corner][index]:.6e}" for corner in spectra)])
     write_csv(os.path.join(folder, "noise.csv"),
               [{"corner": corner, **{name: value for name, value in result.items()}}
                for corner, result in results.items()])
@@ -545,10 +548,12 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure.long_record")
     parser.add_argument("mode", choices=("linearity", "noise"))
     parser.add_argument("folder", help="folder of the corner runs, build/long")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), metavar="CORNER",
+                        help="corners to run, all three unless given")
     parser.add_argument("--params", action="append", metavar="CORNER=FILE",
                         help="parameter file of a corner in place of its model_corner run")
     arguments = parser.parse_args()
-    files = given_parameters(arguments.folder, arguments.params)
+    files = given_parameters(arguments.folder, arguments.params, arguments.corners)
     if arguments.mode == "linearity":
         run_linearity(arguments.folder, files)
     else:

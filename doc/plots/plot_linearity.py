@@ -33,11 +33,17 @@ def read_rows(path):
         raise MeasureError(f"no linearity table {path}")
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    for corner in long_record.CORNERS:
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    for corner in corners_of(rows):
         for noise in ("on", "off"):
             if not any(row["corner"] == corner and row["noise"] == noise for row in rows):
                 raise MeasureError(f"{path}: no {corner} rows with noise {noise}")
     return rows
+
+
+def corners_of(rows):
+    return [corner for corner in long_record.CORNERS if any(row["corner"] == corner for row in rows)]
 
 
 def read_record(path):
@@ -60,7 +66,7 @@ def dbc(record, cycles):
 def linearity_plot(folder, rows, output):
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
     netlists = set()
-    for corner in long_record.CORNERS:
+    for corner in corners_of(rows):
         colour = COLOURS[corner]
         for noise, style in (("off", "-"), ("on", "--")):
             chosen = [row for row in rows if row["corner"] == corner and row["noise"] == noise]
@@ -74,7 +80,7 @@ def linearity_plot(folder, rows, output):
         netlists.add(long_record.netlist_of(tone_folder))
 
     # legend
-    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in long_record.CORNERS]
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in corners_of(rows)]
     handles += [Line2D([], [], color="0.3", linestyle="-", label="model, noise off"),
                 Line2D([], [], color="0.3", linestyle="--", label="model, noise on"),
                 Line2D([], [], color="0.3", marker="s", linestyle="none", markerfacecolor="none",

@@ -48,10 +48,10 @@ def main():
 
     frequency = np.array([float(row["frequency_hz"]) for row in spectra])
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
-    for corner in long_record.CORNERS:
+    for corner in figures:
         column = f"{corner}_v2_per_hz"
-        if column not in spectra[0] or corner not in figures:
-            raise MeasureError(f"no {corner} spectrum or figures in {folder}")
+        if column not in spectra[0]:
+            raise MeasureError(f"no {corner} spectrum in {folder}")
         density = np.array([float(row[column]) for row in spectra])
         result = figures[corner]
         axis.loglog(frequency[1:-1] / 1e3, density[1:-1], color=COLOURS[corner], linewidth=0.8,
