@@ -119,7 +119,8 @@ linearity: model $(LONG_CORNERS:%=$(LONG)/model_corner.%.log) $(LONG_CORNERS:%=$
 	$(PYTHON) -m measure.long_record linearity $(LONG)
 	$(PYTHON) doc/plots/plot_linearity.py $(LONG)
 
-noise-spectrum: model $(LONG_CORNERS:%=$(LONG)/model_corner.%.log) $(LONG_CORNERS:%=$(LONG)/noise.%.log)
+noise-spectrum: model $(LONG_CORNERS:%=$(LONG)/model_corner.%.log) $(LONG_CORNERS:%=$(LONG)/noise.%.log) \
+                $(LONG_CORNERS:%=$(LONG)/noise_at.%.log)
 	$(PYTHON) -m measure.long_record noise $(LONG)
 	$(PYTHON) doc/plots/plot_noise_spectrum.py $(LONG)
 
@@ -129,23 +130,32 @@ build/layout/atalf_amp.gds:
 # A missed row makes signoff sim exit non-zero (noise misses its row at every
 # corner), so a run counts as failed only when its log holds no figures after
 # the bench and corner, where a failed run prints the simulator's error. The
-# log is the stamp of the run folder beside it.
+# log is the stamp of the run folder beside it. Arguments: bench, corner, name
+# of the run, more options.
 define LONG_SIM
 	@mkdir -p $(LONG)
-	@rm -rf $(LONG)/$(1).$(2) $@.part
-	-$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --samples 0 -j 1 --out $(LONG)/$(1).$(2) > $@.part 2>&1
+	@rm -rf $(LONG)/$(3).$(2) $@.part
+	-$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) $(4) --samples 0 -j 1 --out $(LONG)/$(3).$(2) > $@.part 2>&1
 	@grep -Eq "^$(1) $(2)[^:]*: [a-z0-9_]+=" $@.part || { echo "$(1) at $(2) failed, see $@.part" >&2; exit 1; }
 	@mv $@.part $@
 endef
 
+NOISE_CODE := measure/noise.py measure/noise_ktc.py measure/transfer.py
+
 $(LONG)/tone.%.log: benches/tone.sp benches/filter_fixture.inc measure/tone.py $(LONG_CIRCUITS)
-	$(call LONG_SIM,tone,$*)
+	$(call LONG_SIM,tone,$*,tone)
 
-$(LONG)/noise.%.log: measure/noise.py measure/noise_ktc.py measure/transfer.py $(LONG_CIRCUITS)
-	$(call LONG_SIM,noise,$*)
+$(LONG)/noise.%.log: $(NOISE_CODE) $(LONG_CIRCUITS)
+	$(call LONG_SIM,noise,$*,noise)
 
-$(LONG)/model_corner.%.log: measure/model.py measure/model_run.py measure/noise.py $(LONG_CIRCUITS)
-	$(call LONG_SIM,model_corner,$*)
+# The noise row asks for 85 C, while the block simulations behind the model's
+# parameters run at the corner's temperature, so the bench runs at that one too.
+$(LONG)/noise_at.%.log: $(LONG)/model_corner.%.log $(NOISE_CODE) $(LONG_CIRCUITS)
+	$(call LONG_SIM,noise,$*,noise_at,--at temp=$$(sed -n 's/^\.temp[[:space:]]*//p' \
+	    $(LONG)/model_corner.$*/spec/model_corner/$*/header.spice))
+
+$(LONG)/model_corner.%.log: measure/model.py measure/model_run.py $(NOISE_CODE) $(LONG_CIRCUITS)
+	$(call LONG_SIM,model_corner,$*,model_corner)
 
 clean:
 	rm -rf build

@@ -386,7 +386,27 @@ def linearity_report(sources, gains, rows, transistors):
     return "\n".join(lines)
 
 
-def noise_report(sources, results):
+def comparison_lines(results, key):
+    lines = [
+        "| corner | bench run | model | bench | bench without 1/f | model - bench "
+        "| model - bench without 1/f | bench kT/C | bench op-amps | bench op-amp 1/f |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, result in results.items():
+        bench = result.get(key)
+        if bench is None:
+            lines.append(f"| {corner} | not run, the parameters' temperature is not known | "
+                         f"{result['model_uvrms']:.1f} | | | | | | | |")
+            continue
+        lines.append(
+            f"| {corner} | {bench['folder']} | {result['model_uvrms']:.1f} | {bench['out_uvrms']:.1f} | "
+            f"{bench['white_uvrms']:.1f} | {bench['difference_uvrms']:+.1f} ({bench['difference_pct']:+.1f}%) | "
+            f"{bench['difference_white_uvrms']:+.1f} ({bench['difference_white_pct']:+.1f}%) | "
+            f"{bench['ktc_uvrms']:.1f} | {bench['opamp_uvrms']:.1f} | {bench['opamp_flicker_uvrms']:.1f} |")
+    return lines
+
+
+def noise_report(results):
     first = next(iter(results.values()))
     lines = [
         "# ATALF model output noise, long zero-input records",
@@ -401,40 +421,32 @@ def noise_report(sources, results):
         "bench's estimate both whole and without its op-amp 1/f part (the root of the difference of "
         "the squares).",
         "",
-        "The parameter set and the noise run of each corner are listed below.",
+        "The parameter set of each corner is listed below.",
         "",
-        "| corner | model parameters | temperature of the parameters (C) | noise bench run "
-        "| bench temperature (C) |",
-        "|---|---|---|---|---|",
+        "| corner | model parameters | temperature of the parameters (C) |",
+        "|---|---|---|",
     ]
     for corner, result in results.items():
-        lines.append(f"| {corner} | {sources[corner][0]} | {result['model_temp']} | {sources[corner][1]} | "
-                     f"{result['bench_temp']} |")
+        lines.append(f"| {corner} | {result['parameters']} | {result['model_temp']} |")
     lines += [
         "",
-        "The noise bench runs at 85 C at every corner, as its row asks, while the block simulations "
-        "behind the parameters run at the corner's own temperature. Where the two differ, the kT/C "
-        "part of the model scales with the absolute temperature and the op-amp part follows the "
-        "op-amp's bias at that temperature.",
+        "## 2. Output noise against the noise row's bench, 85 C",
+        "",
+        "The noise row asks for 85 C at every corner, while the block simulations behind the "
+        "parameters run at the corner's own temperature. The table gives the model beside the "
+        "bench at 85 C, in uV rms, so it holds a temperature difference wherever the corner is not "
+        "at 85 C.",
+        "",
+        *comparison_lines(results, "row"),
+        "",
+        "## 3. Output noise against the bench at the parameters' temperature",
+        "",
+        "The table gives the model beside the same bench run at the temperature of the parameters "
+        "(signoff sim with --at temp), in uV rms.",
+        "",
+        *comparison_lines(results, "matched"),
+        "",
     ]
-    lines += [
-        "",
-        "## 2. Output noise, 1 to 500 kHz",
-        "",
-        "The table gives the model's figure beside the bench's estimate, in uV rms.",
-        "",
-        "| corner | model | bench | bench without 1/f | model - bench | model - bench without 1/f "
-        "| bench kT/C | bench op-amps | bench op-amp 1/f |",
-        "|---|---|---|---|---|---|---|---|---|",
-    ]
-    for corner, result in results.items():
-        lines.append(
-            f"| {corner} | {result['model_uvrms']:.1f} | {result['bench_uvrms']:.1f} | "
-            f"{result['bench_white_uvrms']:.1f} | {result['difference_uvrms']:+.1f} "
-            f"({result['difference_pct']:+.1f}%) | {result['difference_white_uvrms']:+.1f} "
-            f"({result['difference_white_pct']:+.1f}%) | {result['ktc_uvrms']:.1f} | "
-            f"{result['opamp_uvrms']:.1f} | {result['opamp_flicker_uvrms']:.1f} |")
-    lines.append("")
     return "\n".join(lines)
 
 
@@ -496,35 +508,42 @@ def run_linearity(folder, parameter_files):
     print(f"linearity: {os.path.join(folder, 'linearity.md')}")
 
 
+def bench_comparison(model_uvrms, bench_folder):
+    bench = read_figures(os.path.join(bench_folder, "command.log"), NOISE_FIGURES)
+    white = math.sqrt(bench["out_uvrms"] ** 2 - bench["opamp_flicker_uvrms"] ** 2)
+    return {
+        "folder": bench_folder, "temp": run_temperature(bench_folder), **bench, "white_uvrms": white,
+        "difference_uvrms": model_uvrms - bench["out_uvrms"],
+        "difference_pct": 100 * (model_uvrms / bench["out_uvrms"] - 1),
+        "difference_white_uvrms": model_uvrms - white,
+        "difference_white_pct": 100 * (model_uvrms / white - 1),
+    }
+
+
 def run_noise(folder, parameter_files):
-    sources, results, spectra = {}, {}, {}
+    results, spectra = {}, {}
     for corner in parameter_files:
-        bench_folder = one_folder(os.path.join(folder, f"noise.{corner}", "spec", "noise", f"{corner}*"))
-        bench = read_figures(os.path.join(bench_folder, "command.log"), NOISE_FIGURES)
         parameters = read_parameters(parameter_files[corner])
-        if os.path.normpath(parameter_files[corner]) == os.path.normpath(parameter_path(folder, corner)):
-            model_temperature = f"{run_temperature(os.path.dirname(parameter_files[corner])):g}"
-        else:
-            model_temperature = "not known (hand-made set)"
-        sources[corner] = (parameter_files[corner], bench_folder)
         records = noise_records(parameters, os.path.join(folder, "model", corner))
         frequency, values = density(records)
         spectra[corner] = values
         model = math.sqrt(integrate(frequency, values)) * 1e6
-        white = math.sqrt(bench["out_uvrms"] ** 2 - bench["opamp_flicker_uvrms"] ** 2)
-        results[corner] = {
-            "records": len(records), "model_uvrms": model,
-            "bench_uvrms": bench["out_uvrms"], "bench_white_uvrms": white,
-            "difference_uvrms": model - bench["out_uvrms"],
-            "difference_pct": 100 * (model / bench["out_uvrms"] - 1),
-            "difference_white_uvrms": model - white,
-            "difference_white_pct": 100 * (model / white - 1),
-            "ktc_uvrms": bench["ktc_uvrms"], "opamp_uvrms": bench["opamp_uvrms"],
-            "opamp_flicker_uvrms": bench["opamp_flicker_uvrms"],
-            "bench_temp": f"{run_temperature(bench_folder):g}",
-            "model_temp": model_temperature,
-            "parameters": parameter_files[corner],
-        }
+        result = {"records": len(records), "model_uvrms": model, "parameters": parameter_files[corner],
+                  "model_temp": "not known (hand-made set)"}
+        result["row"] = bench_comparison(
+            model, one_folder(os.path.join(folder, f"noise.{corner}", "spec", "noise", f"{corner}*")))
+
+        # the bench at the parameters' temperature, known for a model_corner run
+        if os.path.normpath(parameter_files[corner]) == os.path.normpath(parameter_path(folder, corner)):
+            celsius = run_temperature(os.path.dirname(parameter_files[corner]))
+            result["model_temp"] = f"{celsius:g}"
+            matched = bench_comparison(
+                model, one_folder(os.path.join(folder, f"noise_at.{corner}", "spec", "noise", f"{corner}*")))
+            if matched["temp"] != celsius:
+                raise MeasureError(f"{matched['folder']} ran at {matched['temp']:g} C, "
+                                   f"the parameters at {celsius:g} C")
+            result["matched"] = matched
+        results[corner] = result
 
     shown = frequency <= TOP
     with open(os.path.join(folder, "noise_spectrum.csv"), "w", newline="") as handle:
@@ -532,15 +551,27 @@ def run_noise(folder, parameter_files):
         writer.writerow(["frequency_hz", *(f"{corner}_v2_per_hz" for corner in spectra)])
         for index in np.nonzero(shown)[0]:
             writer.writerow([f"{frequency[index]:.6g}", *(f"{spectra[corner][index]:.6e}" for corner in spectra)])
-    write_csv(os.path.join(folder, "noise.csv"),
-              [{"corner": corner, **{name: value for name, value in result.items()}}
-               for corner, result in results.items()])
-    with open(os.path.join(folder, "noise.md"), "w") as handle:
-        handle.write(noise_report(sources, results))
+
+    rows = []
     for corner, result in results.items():
-        print(f"{corner:<10s} model {result['model_uvrms']:.1f} uV rms, bench {result['bench_uvrms']:.1f} "
-              f"({result['difference_pct']:+.1f}%), bench without 1/f {result['bench_white_uvrms']:.1f} "
-              f"({result['difference_white_pct']:+.1f}%)")
+        row = {"corner": corner, "parameters": result["parameters"], "model_temp": result["model_temp"],
+               "records": result["records"], "model_uvrms": result["model_uvrms"]}
+        for key in ("row", "matched"):
+            for name in ("temp", "out_uvrms", "white_uvrms", "difference_pct", "difference_white_pct",
+                         "ktc_uvrms", "opamp_uvrms", "opamp_flicker_uvrms"):
+                row[f"{key}_{name}"] = result[key][name] if key in result else ""
+        rows.append(row)
+    write_csv(os.path.join(folder, "noise.csv"), rows)
+    with open(os.path.join(folder, "noise.md"), "w") as handle:
+        handle.write(noise_report(results))
+
+    for corner, result in results.items():
+        for key in ("row", "matched"):
+            if key in result:
+                bench = result[key]
+                print(f"{corner:<10s} model {result['model_uvrms']:.1f} uV rms; bench at {bench['temp']:g} C "
+                      f"{bench['out_uvrms']:.1f} ({bench['difference_pct']:+.1f}%), without 1/f "
+                      f"{bench['white_uvrms']:.1f} ({bench['difference_white_pct']:+.1f}%)")
     print(f"noise spectrum: {os.path.join(folder, 'noise.md')}")
 
 

@@ -6,7 +6,8 @@
 The folder is made by `make noise-spectrum` (build/long): 16 zero-input model
 records a corner with parameters from the model_corner runs, and the noise
 bench's runs `signoff sim signoff/atalf.toml noise --corner C --samples 0 -j 1
---out build/long/noise.C`.
+--out build/long/noise.C`, at 85 C, and with `--at temp=T` at the temperature
+of the parameters (build/long/noise_at.C).
 
 Usage: python3 doc/plots/plot_noise_spectrum.py build/long [OUTPUT.png]
 """
@@ -37,6 +38,14 @@ def read_table(path):
     return rows
 
 
+def label(corner, result):
+    """Model figure and the bench's, at the parameters' temperature where it ran there."""
+    key = "matched" if result["matched_out_uvrms"] else "row"
+    return (f"{corner}: model {float(result['model_uvrms']):.0f} uV rms, bench at "
+            f"{float(result[key + '_temp']):g} C {float(result[key + '_out_uvrms']):.0f} "
+            f"({float(result[key + '_white_uvrms']):.0f} without 1/f)")
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         raise MeasureError("usage: plot_noise_spectrum.py LONG_FOLDER [OUTPUT.png]")
@@ -55,9 +64,7 @@ def main():
         density = np.array([float(row[column]) for row in spectra])
         result = figures[corner]
         axis.loglog(frequency[1:-1] / 1e3, density[1:-1], color=COLOURS[corner], linewidth=0.8,
-                    label=f"{corner}: model {float(result['model_uvrms']):.0f} uV rms, "
-                          f"bench {float(result['bench_uvrms']):.0f} "
-                          f"({float(result['bench_white_uvrms']):.0f} without 1/f)")
+                    label=label(corner, result))
     axis.axvspan(long_record.BAND[0] / 1e3, long_record.BAND[1] / 1e3, color="0.95", zorder=0)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("output noise (V$^2$/Hz, differential)")
@@ -65,8 +72,8 @@ def main():
     axis.grid(True, which="both", color="0.92")
     axis.legend(fontsize=6.5, frameon=False, loc="lower left")
     origin = long_record.parameter_origin(folder, {corner: row["parameters"] for corner, row in figures.items()})
-    axis.set_title(f"Model, 16 seeds a corner, {origin}. Bench: noise estimate. "
-                   "1 to 500 kHz shaded", fontsize=7)
+    axis.set_title(f"Model, 16 seeds a corner, {origin}\nbench: noise estimate; 1 to 500 kHz shaded",
+                   fontsize=7)
     figure.tight_layout()
     figure.savefig(output, pil_kwargs={"optimize": True})
     plt.close(figure)
