@@ -56,14 +56,14 @@ def main():
     figures = {row["corner"]: row for row in read_table(os.path.join(folder, "noise.csv"))}
 
     frequency = np.array([float(row["frequency_hz"]) for row in spectra])
-    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    figure, axis = plt.subplots(figsize=(5.6, 3.2), dpi=100)
     for corner in figures:
         column = f"{corner}_v2_per_hz"
         if column not in spectra[0]:
             raise MeasureError(f"no {corner} spectrum in {folder}")
         density = np.array([float(row[column]) for row in spectra])
         result = figures[corner]
-        axis.loglog(frequency[1:-1] / 1e3, density[1:-1], color=COLOURS[corner], linewidth=0.8,
+        axis.loglog(frequency[1:-1] / 1e3, density[1:-1], color=COLOURS[corner], linewidth=0.6, antialiased=False,
                     label=label(corner, result))
     axis.axvspan(long_record.BAND[0] / 1e3, long_record.BAND[1] / 1e3, color="0.95", zorder=0)
     axis.set_xlabel("frequency (kHz)")
