@@ -758,3 +758,21 @@ At slow_cold the settling shares come out negative (-0.0013 for A1 and
 level that the stretched phase settles to. The response bench puts its step
 at cycle 10, before the output CM has settled at slow_cold, which may account
 for part of the transistors' higher corner there. That was not run.
+
+34. Linearity of the model against the transistors
+--------------------------------------------------
+
+The model's long records (`make linearity`, commit e49c91e, parameters from
+model_corner at each corner) give a THD of -110.1, -105.1 and -125.5 dB at
+0.5 Vpp with the noise off, at tt, slow_cold and fast_hot. The transistors'
+tone bench gives -97.8, -73.3 and -74.3 dB from its 80 samples. The model's
+only nonlinearity is the op-amp gain against output level from a DC sweep,
+and at 0.25 V of output that changes 1/A by a few percent of a term near
+2e-4, which puts the third harmonic near -110 dB. Whatever sets the
+transistors' distortion is outside that term: the turn-on of each op-amp
+from VDD into a signal-dependent level, the signal dependence of the switch
+charge, or the tolerance of the transistors' own runs. Only the tt tone was
+compared with a tighter run (note 28), so the -73 and -74 dB at the other
+two corners may be partly the simulator's. No run has split the gap into
+these causes, and the model's linearity is not used for any figure of the
+filter.

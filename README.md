@@ -72,7 +72,7 @@ The op-amp is a PMOS-input folded cascode with an NMOS common-source second stag
 
 ## 5. Results
 
-The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit 8a8a539 (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
+The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit c1dcf6f (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -85,11 +85,11 @@ The first table lists the specification's rows. Every figure is from CI's `signo
 | output noise, 85 C, estimate (uV rms) | noise | at most 250 | 278.3 | 267.9 | 291.7 | missed |
 | output CM error, A1 / A2 (mV) | cm | at most 50 | 12.1 / 24.5 | 12.1 / 20.3 | 9.0 / 20.6 | met |
 | output CM error, 10 seeds, worst (mV) | cm | at most 50 | 36.6 | 32.6 | 32.3 | met |
-| settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 49.9 / 52.2 | 63.6 / 74.4 | 33.2 / 48.6 | missed |
+| settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 50.0 / 52.2 | 63.6 / 74.4 | 33.2 / 48.6 | missed |
 | DM phase margin, A1 / A2 (deg) | loop | at least 45 | 56.6 / 51.4 | 51.0 / 48.0 | 58.6 / 51.9 | met |
 | CM phase margin, A1 / A2 (deg) | loop | at least 45 | 65.0 / 64.0 | 63.5 / 62.5 | 63.9 / 62.9 | met |
 | bias start-up, 0.1 and 100 us ramps (uA) | startup | at least 4 | 9.66 | 5.88 | 14.99 | met |
-| model corner against transistors (%) | model | at most 3 | no model yet | | | pending |
+| model corner against transistors (%) | model | at most 3 | 0.28 | 0.93 | 0.09 | met |
 
 The project's own rows come from the same run.
 
@@ -107,14 +107,16 @@ The project's own rows come from the same run.
 | input move at the sampling switch (% of step) | response | at most 0.1 | 1.1e-6 | 7.5e-8 | 5.4e-5 | met |
 | clock non-overlap (ns) | clkorder | at least 2 | 3.72 | 3.68 | 3.77 | met |
 | delay of the delayed phases (ns) | clkorder | at least 0.5 | 0.97 | 1.17 | 0.90 | met |
+| model's -3 dB frequency (kHz) | model_corner | 460 to 540 | 499.50 | 501.08 | 499.35 | met |
+| model's gain at 50 kHz (dB) | model_corner | -0.5 to 0.5 | -0.012 | 0.049 | -0.006 | met |
 
 The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (opamp_a1_uvrms against opamp_a1_schematic_uvrms, and the same for A2, as the noise bench printed them in the same run; design note 31). The CMFB offset row simulates the CMFB schematic alone.
 
-The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of the same commit, is the worst output CM error over the last ten sampling instants of both positions: 27.4, 23.6 and 23.7 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (75.2 mV at tt) by that row and the crossed-over pair by LVS.
+The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of the same commit, is the worst output CM error over the last ten of 26 sampling instants of both positions: 26.9, 24.9 and 23.4 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (65.9 to 76.0 mV) by that row and the crossed-over pair by LVS. The filter's own planted fault, C_F2's trim unit dropped from the capacitor array, moves the model's corner to 546.6 to 548.4 kHz, and the model_corner row catches it.
 
-The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run of the same CI run, remade by `python3 doc/plots/plot_response.py RUN_FOLDER` with the run's folder `build/signoff/atalf/spec/response/tt`, which needs matplotlib).
+The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run of CI's run of commit 8a8a539, whose response figures this run repeats, remade by `python3 doc/plots/plot_response.py RUN_FOLDER` with the run's folder `build/signoff/atalf/spec/response/tt`, which needs matplotlib).
 
-`signoff/pending` holds both the rows that are not met, each with its best figure and reason, and the parts that are not built yet: the real-number model and its fault.
+The datasheet (doc/datasheet.rst) gives these figures with their sources, the timing, the typical curves and the real-number model with its long records. `signoff/pending` holds both the rows that are not met, each with its best figure and reason, and the project's own open items.
 
 ## 6. Use
 
@@ -122,7 +124,7 @@ The measured sampled response at tt lies on the ideal capacitor network's (doc/p
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit 8a8a539 took 1442 s (24 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 154.5 CPU-minutes, which misses the aim of 150. Its benches took, in CPU-minutes: cm 52.0 (33 runs with the 10 seeds at each corner), tone 22.8, cmratio 13.2, loop 11.6, settle 11.0, response 10.9, amp_cm 7.8, clkorder 6.4, opamp_op 4.6, startup 3.9, noise 0.6 and cmfb_offset 0.2 (design note 28). On two cores it would need at least 77 minutes by its CPU time; it was not run there. It ended SIGNOFF OPEN for `signoff/atalf.toml` (22 of 26 rows met, the other four in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
+The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit c1dcf6f took 1870 s (31 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 207 CPU-minutes, which misses the aims of 30 minutes and 150 CPU-minutes. Its benches of `signoff/atalf.toml` took, in minutes of each single-threaded run's wall time: cm 64.8 (33 runs with the 10 seeds at each corner), tone 29.9, model 17.7, cmratio 14.4, response 13.0, loop 12.2, settle 12.0, clkorder 7.1, model_corner 6.5, opamp_op 5.6, startup 4.4, noise 0.8 and cmfb_offset 0.2, and the planted fault's three reruns of model_corner, side by side, 140 s of wall time (design notes 28 and 32). The same benches ran about 20% longer than in CI's run of commit 8a8a539 (cm 52.0, tone 22.8), and that difference was not explained. On two cores it would need at least 104 minutes by its CPU time; it was not run there. It ended SIGNOFF OPEN for `signoff/atalf.toml` (25 of 28 rows met, the other three in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
 
 ## 7. Files
 
