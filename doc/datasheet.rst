@@ -543,14 +543,14 @@ there gives its best figure and its reason.
    * - Item
      - State
    * - output noise
-     - 278.3, 267.9 and 291.7 uV rms against 250, estimate; three op-amp sizings recorded (design notes 17 and 18)
+     - The estimate is 278.3, 267.9 and 291.7 uV rms against 250. Three op-amp sizings are recorded in design notes 17 and 18.
    * - settling to 0.1%
-     - up to 74.4 ns against 40 at slow_cold; the first stage restores C_c's charge through its CM loop at turn-on; three attempts recorded (design note 19)
+     - A2 takes 74.4 ns against 40 at slow_cold, because the first stage restores C_c's charge through its CM loop at turn-on. Three attempts are recorded in design note 19.
    * - CM error ratio after a kick
-     - 0.57, 0.86 and 0.54 against 0.5; three CMFB attempts (design note 24) and the op-amp's (note 19)
+     - The worst ratios are 0.57, 0.86 and 0.54 against 0.5, after three CMFB attempts (design note 24) and the op-amp's (note 19).
    * - corner crossings
-     - 33.9 mV of headroom on A1's pair at ff, 1.08 V, 85 C against 50 mV on the schematic, not run on the extracted op-amp
+     - A1's pair keeps 33.9 mV of headroom at ff, 1.08 V and 85 C against 50 mV on the schematic. The sweep was not run on the extracted op-amp.
    * - CPU time of CI
-     - 207 CPU-minutes and 31 minutes on eight cores against the aims of 150 and 30; the vbn bypass of the bias, which sets the record lengths, stays until the CMFB offset has more margin (design note 32)
+     - CI took 207 CPU-minutes and 31 minutes on eight cores against the aims of 150 and 30. The bias's vbn bypass, which sets the record lengths, stays until the CMFB offset has more margin (design note 32).
    * - model linearity
-     - the model's THD lies 12 to 51 dB under the transistors' at 0.5 Vpp (design note 34)
+     - The model's THD lies 12 to 51 dB under the transistors' at 0.5 Vpp (design note 34).
