@@ -12,7 +12,7 @@ import numpy as np
 from measure import model_run, response, transfer
 from measure.noise import extracted_amp, feedback_factors, loop_lines, opamp_noise, run_deck
 from measure.noise_ktc import charge_variance, network_capacitors
-from measure.wave import MeasureError, crossings, main_guard, read_wrdata, report, sample
+from measure.wave import MeasureError, crossings, main_guard, read_table, read_wrdata, report, sample
 
 RATE        = 8e6
 SWING       = 0.8      # V, differential output range of the gain fit
@@ -69,22 +69,9 @@ def gain_deck(header, netlist, typical_caps, position):
 
 def read_sweep(path):
     """Differential output and input of one DC sweep file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no sweep file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        names = ["v(outp)", "v(outn)", "v(xp)", "v(xn)"]
-        if header[1:] != names:
-            raise MeasureError(f"{path}: columns {' '.join(header)}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    header, rows = read_table(path, "sweep")
+    if header[1:] != ["v(outp)", "v(outn)", "v(xp)", "v(xn)"]:
+        raise MeasureError(f"{path}: columns {' '.join(header)}")
     data = np.array(rows)
     if data.shape[0] < 5 or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: fewer than five points or a value that is not finite")

@@ -22,10 +22,10 @@ def run_dir():
     return path
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+def read_table(path, what="waveform"):
+    """Header words and number rows of a wrdata file, each row as long as the header."""
     if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
+        raise MeasureError(f"no {what} file {path}")
     with open(path) as handle:
         header = handle.readline().split()
         rows = []
@@ -37,6 +37,12 @@ def read_wrdata(path, names):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    return header, rows
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    header, rows = read_table(path)
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: first column is not time")
     if len(rows) < 2:
