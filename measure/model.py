@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from measure import model_run, response, transfer
-from measure.noise import extracted_amp, feedback_factors, loop_lines, opamp_noise, run_deck
+from measure.noise import command_bench, feedback_factors, loop_lines, opamp_noise, run_deck
 from measure.noise_ktc import charge_variance, network_capacitors
 from measure.wave import MeasureError, crossings, main_guard, read_table, read_wrdata, report, sample
 
@@ -341,10 +341,7 @@ def transistor_response(header, netlist, folder, record=RECORD):
 # -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
-def block_parameters(folder, header, netlist):
-    with open(netlist) as handle:
-        text = handle.read()
-    extracted_amp(text)
+def block_parameters(folder, header, netlist, text):
     caps, params = capacitors(text, os.environ["SIGNOFF_CAP"])
     typical_caps = network_capacitors(text, "typ")
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -385,15 +382,9 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "model_corner"):
         raise MeasureError("usage: python3 -m measure.model model|model_corner")
     bench = sys.argv[1]
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP",
-                 "SIGNOFF_CAP", "SIGNOFF_VDD", "PDK_ROOT"):
-        if not os.environ.get(name):
-            raise MeasureError(f"{name} is not set")
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist, text = command_bench()
 
-    params, centre = block_parameters(folder, header, netlist)
+    params, centre = block_parameters(folder, header, netlist, text)
     reference = response.corner_frequency(reference_impulse(params), RATE) / 1e3
     params["expected_f3db_khz"] = reference
     params = {name: params[name] for name in model_run.NAMES + model_run.OPTIONAL}

@@ -307,17 +307,21 @@ def output_noise(caps, kelvin, opamp_white, opamp_flicker=None, rate=RATE, band=
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-def main():
+def command_bench():
+    """Run folder, header, netlist and netlist text of a command bench, its op-amp extracted."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP",
                  "SIGNOFF_CAP", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
             raise MeasureError(f"{name} is not set")
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(netlist) as handle:
         text = handle.read()
     extracted_amp(text)
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], netlist, text
+
+
+def main():
+    folder, header, netlist, text = command_bench()
     caps = network_capacitors(text, os.environ["SIGNOFF_CAP"])
     typical_caps = network_capacitors(text, "typ")
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
