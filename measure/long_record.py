@@ -324,6 +324,17 @@ def integrate(frequency, values, band=BAND):
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
+def read_csv(path):
+    """Rows of a table that write_csv wrote, as dictionaries."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no table {path}")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    return rows
+
+
 def write_csv(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))

@@ -11,7 +11,6 @@ bench's runs `signoff sim signoff/atalf.toml tone --corner C --samples 0 -j 1
 Usage: python3 doc/plots/plot_linearity.py build/long [OUTPUT_FOLDER]
 """
 
-import csv
 import os
 import sys
 
@@ -29,12 +28,7 @@ COLOURS = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 
 
 def read_rows(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no linearity table {path}")
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise MeasureError(f"{path} is empty")
+    rows = long_record.read_csv(path)
     for corner in corners_of(rows):
         for noise in ("on", "off"):
             if not any(row["corner"] == corner and row["noise"] == noise for row in rows):

@@ -12,7 +12,6 @@ of the parameters (build/long/noise_at.C).
 Usage: python3 doc/plots/plot_noise_spectrum.py build/long [OUTPUT.png]
 """
 
-import csv
 import os
 import sys
 
@@ -26,16 +25,6 @@ from measure import long_record
 from measure.wave import MeasureError, main_guard
 
 COLOURS = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
-
-
-def read_table(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no table {path}")
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise MeasureError(f"{path} is empty")
-    return rows
 
 
 def label(corner, result):
@@ -52,8 +41,8 @@ def main():
     folder = sys.argv[1]
     output = sys.argv[2] if len(sys.argv) == 3 else os.path.join(
         os.path.dirname(os.path.abspath(__file__)), "noise_spectrum.png")
-    spectra = read_table(os.path.join(folder, "noise_spectrum.csv"))
-    figures = {row["corner"]: row for row in read_table(os.path.join(folder, "noise.csv"))}
+    spectra = long_record.read_csv(os.path.join(folder, "noise_spectrum.csv"))
+    figures = {row["corner"]: row for row in long_record.read_csv(os.path.join(folder, "noise.csv"))}
 
     frequency = np.array([float(row["frequency_hz"]) for row in spectra])
     figure, axis = plt.subplots(figsize=(5.6, 3.2), dpi=100)
