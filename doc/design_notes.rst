@@ -776,3 +776,16 @@ compared with a tighter run (note 28), so the -73 and -74 dB at the other
 two corners may be partly the simulator's. No run has split the gap into
 these causes, and the model's linearity is not used for any figure of the
 filter.
+
+35. Layout builds sharing the kit's temporary file
+--------------------------------------------------
+
+In CI's run of commit 72ca01a the layout fault of `signoff/atalf_amp.toml`
+was not judged: its build stopped in the kit's PCell library on
+"No such file or directory: '/tmp/bondpad_code_pre.py'". The library writes
+and deletes that file under a fixed name in the temporary folder, and
+another layout build was running on the machine at the same time. Each
+`make layout` now gives the script a temporary folder inside its own
+`build/layout`, so builds in separate copies never share the file. Both
+layout builds of the faults then ran in CI's run of commit c1dcf6f, and both
+faults were caught.
