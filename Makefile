@@ -7,6 +7,7 @@ PYTHON   ?= python3
 CONFIG   := signoff/atalf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
+LAYOUT_GDS := build/layout/atalf_amp.gds
 
 .PHONY: all response caps check-caps model model-check layout layout-plot pytest test signoff bench \
         crossings linearity noise-spectrum clean
@@ -16,10 +17,11 @@ CORNER   ?= tt
 # -----------------------------------------------------------------------------
 all: response
 
-response:
+# Every bench simulates the drawn op-amp, so its layout comes first.
+response: $(LAYOUT_GDS)
 	$(SIGNOFF) sim $(CONFIG) response --corner $(CORNER)
 
-bench:
+bench: $(LAYOUT_GDS)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
@@ -64,6 +66,9 @@ layout:
 layout-plot:
 	$(KLAYOUT_RUN) --png
 
+$(LAYOUT_GDS): layout/atalf_amp.py
+	$(KLAYOUT_RUN)
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -93,7 +98,7 @@ crossings: $(CROSSING_BENCHES:%=build/crossings/%.md)
 	cat $^ > build/crossings/table.md
 	@echo "crossings: build/crossings/table.md"
 
-build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice)
+build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice) $(LAYOUT_GDS)
 	@mkdir -p build/crossings
 	@rm -f $@.part
 	@for corner in $(CROSSING_CORNERS); do \
@@ -113,7 +118,7 @@ build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice)
 # -----------------------------------------------------------------------------
 LONG          := build/long
 LONG_CORNERS  := tt slow_cold fast_hot
-LONG_CIRCUITS := $(wildcard circuits/*.spice) build/layout/atalf_amp.gds
+LONG_CIRCUITS := $(wildcard circuits/*.spice) $(LAYOUT_GDS)
 
 linearity: model $(LONG_CORNERS:%=$(LONG)/model_corner.%.log) $(LONG_CORNERS:%=$(LONG)/tone.%.log)
 	$(PYTHON) -m measure.long_record linearity $(LONG)
@@ -123,9 +128,6 @@ noise-spectrum: model $(LONG_CORNERS:%=$(LONG)/model_corner.%.log) $(LONG_CORNER
                 $(LONG_CORNERS:%=$(LONG)/noise_at.%.log)
 	$(PYTHON) -m measure.long_record noise $(LONG)
 	$(PYTHON) doc/plots/plot_noise_spectrum.py $(LONG)
-
-build/layout/atalf_amp.gds:
-	$(KLAYOUT_RUN)
 
 # A missed row makes signoff sim exit non-zero (noise misses its row at every
 # corner), so a run counts as failed only when its log holds no figures after
