@@ -67,6 +67,10 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 + v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d)
 + v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern)
 + v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern)
++ v(xdut.xa1.xopamp_firstp) v(xdut.xa1.xopamp_firstn)
++ v(xdut.xa2.xopamp_firstp) v(xdut.xa2.xopamp_firstn)
++ v(xdut.xa1.xopamp_foldp) v(xdut.xa1.xopamp_foldn)
++ v(xdut.xa2.xopamp_foldp) v(xdut.xa2.xopamp_foldn)
 + v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw)
 + v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
 + v(phi1) v(phi2)
@@ -82,8 +86,14 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 * edge. The X common mode is read where the delayed phase crosses VDD/2. The
 * tail source's squeeze at turn-on is its least source-drain voltage over the
 * first 10 ns, beside its end-of-phase value: the extracted netlist numbers
-* its devices, so their currents cannot be probed. C_c's voltage change is
-* taken from the end of the position's previous on phase to the edge.
+* its devices, so their currents cannot be probed.
+*
+* C_c's change is read on each side from the end of the position's previous
+* on phase to 10 ns after the edge, less that side's share of the
+* differential output step, which the first stage must deliver anyway: it is
+* the change of the output CM less the Miller plate, so only charge that C_c
+* lost or gained shows. V1's highest level and the folding node's rise are
+* read over the off phase between those two instants.
 * cm_sample_mv is the output CM's distance from VDD/2 at the sampling instant
 * of that previous phase, 1 ns before its phi falls, which is the short
 * bench's CM row. The end of a stretched phase is no sampling instant, and
@@ -91,7 +101,7 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 .control
 tran 50p $&tend 0 1n
 wrdata settle.dat v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern) v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern) v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw) v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
+linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern) v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern) v(xdut.xa1.xopamp_firstp) v(xdut.xa1.xopamp_firstn) v(xdut.xa2.xopamp_firstp) v(xdut.xa2.xopamp_firstn) v(xdut.xa1.xopamp_foldp) v(xdut.xa1.xopamp_foldn) v(xdut.xa2.xopamp_foldp) v(xdut.xa2.xopamp_foldn) v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw) v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
 let dt    = time[1] - time[0]
 let index = vector(length(time))
 let half  = vdd/2
@@ -106,8 +116,12 @@ while position le 2
     let xplus  = v(xdut.x1p)
     let xminus = v(xdut.x1n)
     let phase  = v(xdut.p1d)
-    let ccp    = v(xdut.o1p) - v(xdut.xa1.xopamp_millerp)
-    let ccn    = v(xdut.o1n) - v(xdut.xa1.xopamp_millern)
+    let millerp = v(xdut.xa1.xopamp_millerp)
+    let millern = v(xdut.xa1.xopamp_millern)
+    let firstp  = v(xdut.xa1.xopamp_firstp)
+    let firstn  = v(xdut.xa1.xopamp_firstn)
+    let foldp   = v(xdut.xa1.xopamp_foldp)
+    let foldn   = v(xdut.xa1.xopamp_foldn)
     let tail   = v(xdut.xa1.xopamp_tailsw) - v(xdut.xa1.xopamp_tail)
   else
     let edge_t = tlong2
@@ -117,8 +131,12 @@ while position le 2
     let xplus  = v(xdut.x2p)
     let xminus = v(xdut.x2n)
     let phase  = v(xdut.p2d)
-    let ccp    = v(xdut.o2p) - v(xdut.xa2.xopamp_millerp)
-    let ccn    = v(xdut.o2n) - v(xdut.xa2.xopamp_millern)
+    let millerp = v(xdut.xa2.xopamp_millerp)
+    let millern = v(xdut.xa2.xopamp_millern)
+    let firstp  = v(xdut.xa2.xopamp_firstp)
+    let firstn  = v(xdut.xa2.xopamp_firstn)
+    let foldp   = v(xdut.xa2.xopamp_foldp)
+    let foldn   = v(xdut.xa2.xopamp_foldn)
     let tail   = v(xdut.xa2.xopamp_tailsw) - v(xdut.xa2.xopamp_tail)
   end
   let start   = floor(edge_t/dt)
@@ -138,10 +156,17 @@ while position le 2
   let x_cm_mv = 1e3*(xplus[$&cross] + xminus[$&cross])/2
   let tail_vsd_10ns_mv = 1e3*vecmin(tail*early + (1 - early)*vdd)
   let tail_vsd_end_mv  = 1e3*tail[$&stop]
-  let cc_change_mv  = 1e3*max(abs(ccp[$&start] - ccp[$&prev]), abs(ccn[$&start] - ccn[$&prev]))
+  let after   = start + floor(10e-9/dt)
+  let offwin  = (index ge prev)*(index le start)
+  let outcm   = (plus + minus)/2
+  let keptp   = outcm - millerp
+  let keptn   = outcm - millern
+  let cc_change_mv = 1e3*max(abs(keptp[$&after] - keptp[$&prev]), abs(keptn[$&after] - keptn[$&prev]))
+  let v1_off_max_mv = 1e3*max(vecmax(firstp*offwin), vecmax(firstn*offwin))
+  let fold_rise_mv  = 1e3*max(vecmax(foldp*offwin) - foldp[$&prev], vecmax(foldn*offwin) - foldn[$&prev])
   let step_mv = 1e3*final
   let cm_sample_mv = 1e3*abs((plus[$&prev] + minus[$&prev])/2 - half)
-  print time_ns turnon_ns x_cm_mv tail_vsd_10ns_mv tail_vsd_end_mv cc_change_mv step_mv cm_sample_mv
+  print time_ns turnon_ns x_cm_mv tail_vsd_10ns_mv tail_vsd_end_mv cc_change_mv v1_off_max_mv fold_rise_mv step_mv cm_sample_mv
   let position = position + 1
 end
 .endc
