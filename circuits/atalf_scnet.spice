@@ -45,19 +45,20 @@ XMX12N  r12_n   p2    x2p   vss  sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=
 * C_DC plate timing latch
 * -----------------------------------------------------------------------------
 * Every C_DC plate must move only while its switched plate is tied to a
-* virtual ground whose op-amp is on, or to vss. A plate driven from p1d or p2d
-* alone also moves when the phase ends and the switched plate floats, which
-* pulls the off op-amp's output and its floating X node below ground. The
-* NOR latch is set by p1d and reset by p2d, so hold is high from p1d rising
-* to p2d rising and holdb from p2d rising to p1d rising. hold follows p1d by
-* 0.4 ns at tt and 0.6 ns at slow_cold.
-XMPHA1  holdm1  p2d   vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u $ series pair, drives 24 um of inverter gates
+* virtual ground or to vss. A plate driven from one phase alone also moves
+* when the phase ends and the switched plate floats, which pulls the off
+* op-amp's output and its floating X node below ground. The NOR latch is set
+* by p1 and reset by p2, so hold is high from p1 rising to p2 rising and holdb
+* from p2 rising to p1 rising. The raw phases move the plates just after the
+* X switches close and before the op-amp turns on from the delayed phase, so
+* X is near its turn-on level when the op-amp starts.
+XMPHA1  holdm1  p2    vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u $ series pair, drives 24 um of inverter gates
 XMPHA2  hold    holdb holdm1 vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u $ series pair, drives 24 um of inverter gates
-XMNHA1  hold    p2d   vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ one device pulls down, so 1u matches the pair
+XMNHA1  hold    p2    vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ one device pulls down, so 1u matches the pair
 XMNHA2  hold    holdb vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ latch feedback
-XMPHB1  holdm2  p1d   vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u $ as the other gate, 30 um of gates on holdb
+XMPHB1  holdm2  p1    vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u $ as the other gate, 30 um of gates on holdb
 XMPHB2  holdb   hold  holdm2 vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u  pd=8.68u $ as the other gate
-XMNHB1  holdb   p1d   vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ as the other gate
+XMNHB1  holdb   p1    vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ as the other gate
 XMNHB2  holdb   hold  vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u  pd=2.68u $ as the other gate
 
 * -----------------------------------------------------------------------------
