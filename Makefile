@@ -10,7 +10,7 @@ CORNER   ?= tt
 LAYOUT_GDS := build/layout/atalf_amp.gds
 
 .PHONY: all response caps check-caps model model-check layout layout-plot pytest test signoff bench \
-        crossings linearity noise-spectrum clean
+        crossings linearity noise-spectrum cmfb-offset clean
 
 # -----------------------------------------------------------------------------
 # Typical response
@@ -158,6 +158,19 @@ $(LONG)/noise_at.%.log: $(LONG)/model_corner.%.log $(NOISE_CODE) $(LONG_CIRCUITS
 
 $(LONG)/model_corner.%.log: measure/model.py measure/model_run.py $(NOISE_CODE) $(LONG_CIRCUITS)
 	$(call LONG_SIM,model_corner,$*,model_corner)
+
+# -----------------------------------------------------------------------------
+# CMFB offset over 300 seeds (outside CI)
+# -----------------------------------------------------------------------------
+# CI's row reads sigma over 10 seeds against 3.3 mV. The design holds 2.2 mV
+# over 300 seeds, so that a new draw of the 10 still passes.
+CMFB_OFFSET := build/cmfb_offset
+
+cmfb-offset:
+	@mkdir -p $(CMFB_OFFSET)
+	@status=0; $(SIGNOFF) sim $(CONFIG) cmfb_offset --corner $(CORNER) --samples 300 -j 1 \
+	    --out $(CMFB_OFFSET)/run > $(CMFB_OFFSET)/run.log 2>&1 || status=$$?; \
+	cat $(CMFB_OFFSET)/run.log; exit $$status
 
 clean:
 	rm -rf build

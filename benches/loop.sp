@@ -29,9 +29,10 @@ Vsignal signal 0 0
 * outputs latched near ground.
 *
 * The common-mode loop is found from the output CM impedance, once closed
-* and once with cmc held by 1 F: closed = open/(1 + T) (Blackman). Its
-* injection is common mode and the differential one is not, so both run in
-* the same AC analysis.
+* and once with cmc held by 1 F: closed = open/(1 + T) (Blackman). Each
+* injection runs in an AC analysis of its own. The drawn cell is not exactly
+* symmetric, so a common-mode current in the same analysis reaches the
+* differential loop and raised its crossover by 12 to 23%.
 Vddac  vddac 0 {vdd}
 Vinac  vinac 0 {vdd/2}
 
@@ -135,22 +136,37 @@ alter @voref1[dc] = $o1level
 alter @vxref2[dc] = $x2level
 alter @voref2[dc] = $o2level
 
-* closed loops, then cmc held
+* differential loops alone
 option reltol=1e-4
+alter @icm1p[acmag] = 0
+alter @icm1n[acmag] = 0
+alter @icm2p[acmag] = 0
+alter @icm2n[acmag] = 0
 ac dec 100 1k 3g
-let zc1 = (v(h1o1p) + v(h1o1n))/2
-let zc2 = (v(h2o2p) + v(h2o2n))/2
 let tdm1 = -(v(h1x1p) - v(h1x1n))/(v(h1ap) - v(h1an))
 let tdm2 = -(v(h2x2p) - v(h2x2n))/(v(h2ap) - v(h2an))
 let adm1 = (v(h1o1p) - v(h1o1n))/(v(h1ap) - v(h1an))
 let adm2 = (v(h2o2p) - v(h2o2n))/(v(h2ap) - v(h2an))
+
+* common-mode loops closed, then cmc held
+alter @vinj1p[acmag] = 0
+alter @vinj1n[acmag] = 0
+alter @vinj2p[acmag] = 0
+alter @vinj2n[acmag] = 0
+alter @icm1p[acmag] = 0.5
+alter @icm1n[acmag] = 0.5
+alter @icm2p[acmag] = 0.5
+alter @icm2n[acmag] = 0.5
+ac dec 100 1k 3g
+let zc1 = (v(h1o1p) + v(h1o1n))/2
+let zc2 = (v(h2o2p) + v(h2o2n))/2
 alter chold1 = 1
 alter chold2 = 1
 ac dec 100 1k 3g
 let zo1 = (v(h1o1p) + v(h1o1n))/2
 let zo2 = (v(h2o2p) + v(h2o2n))/2
-let tcm1 = zo1/ac1.zc1 - 1
-let tcm2 = zo2/ac1.zc2 - 1
+let tcm1 = zo1/ac2.zc1 - 1
+let tcm2 = zo2/ac2.zc2 - 1
 let tdm1 = ac1.tdm1
 let tdm2 = ac1.tdm2
 let adm1 = ac1.adm1

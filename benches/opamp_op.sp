@@ -43,11 +43,15 @@ Vamp_xopamp_delay      xopamp.delay      0  0
 Vamp_xopamp_onlate     xopamp.onlate     0  0
 Vamp_xopamp_onblate    xopamp.onblate    0  0
 Vamp_xopamp_onlate2    xopamp.onlate2    0  0
+Vamp_xopamp_onearly    xopamp.onearly    0  0
+Vamp_xopamp_onbearly   xopamp.onbearly   0  0
 Vamp_xopamp_tailsw     xopamp.tailsw     0  0
 Vamp_xopamp_tail       xopamp.tail       0  0
+Vamp_xopamp_tailground xopamp.tailground 0  0
 Vamp_xopamp_foldp      xopamp.foldp      0  0
 Vamp_xopamp_foldn      xopamp.foldn      0  0
 Vamp_xopamp_vbnloc     xopamp.vbnloc     0  0
+Vamp_xopamp_sinkkick   xopamp.sinkkick   0  0
 Vamp_xopamp_casc       xopamp.casc       0  0
 Vamp_xopamp_sinkrefd   xopamp.sinkrefd   0  0
 Vamp_xopamp_sinkref    xopamp.sinkref    0  0
@@ -97,6 +101,7 @@ Vamp_xcmfb_mirror      xcmfb.mirror      0  0
 * cascoded folding node), times the second stage.
 .control
 set inner = ( cmc xopamp_delay xopamp_onlate xopamp_onblate xopamp_onlate2
++ xopamp_onearly xopamp_onbearly xopamp_tailground xopamp_sinkkick
 + xopamp_tailsw xopamp_tail xopamp_foldp xopamp_foldn xopamp_vbnloc
 + xopamp_casc xopamp_sinkrefd xopamp_sinkref xopamp_sinkp xopamp_sinkn
 + xopamp_repfold xopamp_repsink xopamp_firstp xopamp_firstn xopamp_loadp
@@ -179,9 +184,9 @@ foreach pos 1 2
   print dc_gain_db first_db second_db
 
   * switch overdrive
-  let vov = vector(13)
+  let vov = vector(14)
   let k = 0
-  foreach device xopamp.xmtailsw xopamp.xmloadswp xopamp.xmloadswn xopamp.xmsrcswp xopamp.xmsrcswn xcmfb.xmlp
+  foreach device xopamp.xmtailsw xopamp.xmtailswearly xopamp.xmloadswp xopamp.xmloadswn xopamp.xmsrcswp xopamp.xmsrcswn xcmfb.xmlp
     let vov[k] = @n.{$device}.nsg13_lv_pmos[vgt]
     let k = k + 1
   end

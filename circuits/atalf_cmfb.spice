@@ -46,39 +46,48 @@ XMLN  cmplate delay vss vss   sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 * The input node sum has no DC path except the switch junctions, which hold it
 * near ground at the operating point. Its charge is the loop state, so it is
 * never reset.
-* The offset is set by the loads' gm/Id against the pair's. The pair runs
-* in weak inversion at 16u/0.5u a unit, and its well is tied to vdd, which
-* lifts the tail and leaves room for loads at a low gm/Id. Longer loads
-* would match better, but their poles made the common-mode loop ring.
-XMA0   tail   vbp    vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA, the reference itself
+* The offset is set by the NMOS diodes against the pair. Each side of the
+* pair is four 16u/0.5u units in weak inversion, with the well tied to vdd,
+* which lifts the tail and leaves room for the diodes. The tail runs at twice
+* the reference into two diode units a side, and 2 x mirrors source and sink
+* 20 uA at cmc. The diodes stay at 1 um. Longer ones match better but slow the
+* diode node, and at 1.25 um the common-mode ratio rose from 0.53 to 0.61.
+XMA0A  tail   vbp    vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 2 x the reference, 20 uA
+XMA0B  tail   vbp    vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-* input pair, two units a side for a common centroid
-XMA1A  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ inverting input, weak inversion
-XMA1B  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMA2A  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ reference input at ground
-XMA2B  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* input pair, four units a side for a common centroid
+XMA1A  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u $ inverting input, weak inversion, area for offset
+XMA1B  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMA1C  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMA1D  diodea sum    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMA2A  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u $ reference input at ground
+XMA2B  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMA2C  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMA2D  diodeb vss    tail vdd  sg13_lv_pmos w=16u l=0.5u  as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* NMOS loads and 4 x mirrors, equal units
-XMA3   diodea diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low gm/Id for the offset budget
-XMA4   diodeb diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks 4 x, slews C_I at turn-on
-XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* NMOS diodes and 2 x mirrors, equal units
+XMA3A  diodea diodea vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ two units at twice the reference, for the offset
+XMA3B  diodea diodea vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA4A  diodeb diodeb vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA4B  diodeb diodeb vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA5A  cmc    diodeb vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ sinks 2 x, slews C_I at turn-on
+XMA5B  cmc    diodeb vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA5C  cmc    diodeb vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA5D  cmc    diodeb vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA6A  mirror diodea vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA6B  mirror diodea vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA6C  mirror diodea vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA6D  mirror diodea vss  vss  sg13_lv_nmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-* PMOS mirror, the same units
-XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sources the output
-XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS mirror, 1 x
+XMA7A  mirror mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA7B  mirror mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA7C  mirror mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA7D  mirror mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA8A  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ sources the output
+XMA8B  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA8C  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+XMA8D  cmc    mirror vdd  vdd  sg13_lv_pmos w=2u  l=1u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 
 .ends atalf_cmfb

@@ -290,18 +290,18 @@ def output_noise(caps, kelvin, opamp_white, opamp_flicker=None, rate=RATE, band=
         "q1": 2 * charge_variance(caps["switched_x1"], kelvin) / (rate / 2) * np.trapezoid(weight["q1"], frequency),
         "q2": 2 * charge_variance(caps["switched_x2"], kelvin) / (rate / 2) * np.trapezoid(weight["q2"], frequency),
     }
-    flicker = 0.0
+    flicker = {"a1": 0.0, "a2": 0.0}
     for position, source in (("a1", "v1"), ("a2", "v2")):
         density = opamp_white[position] * beta[position] ** 2 / (rate / 2) * np.ones_like(frequency)
         power[source] = np.trapezoid(density * weight[source], frequency)
         if opamp_flicker is not None:
             flicker_frequency, flicker_density = opamp_flicker[position]
             density = in_band(flicker_frequency, flicker_density, frequency) * beta[position] ** 2
-            part = np.trapezoid(density * weight[source], frequency)
-            power[source] += part
-            flicker += part
+            flicker[position] = np.trapezoid(density * weight[source], frequency)
+            power[source] += flicker[position]
     return {"ktc": power["q1"] + power["q2"], "opamp": power["v1"] + power["v2"],
-            "a1": power["v1"], "a2": power["v2"], "flicker": flicker}
+            "a1": power["v1"], "a2": power["v2"], "flicker": flicker["a1"] + flicker["a2"],
+            "a1_flicker": flicker["a1"], "a2_flicker": flicker["a2"]}
 
 
 # -----------------------------------------------------------------------------
@@ -350,6 +350,7 @@ def main():
     for position in ("a1", "a2"):
         figures += [
             (f"opamp_{position}_uvrms",                   math.sqrt(extracted[position]) * 1e6),
+            (f"opamp_{position}_flicker_uvrms",           math.sqrt(extracted[f"{position}_flicker"]) * 1e6),
             (f"opamp_{position}_schematic_uvrms",         math.sqrt(schematic[position]) * 1e6),
             (f"opamp_{position}_sampled_uvrms",           math.sqrt(opamp["extracted"][position]["white"]) * 1e6),
             (f"opamp_{position}_sampled_schematic_uvrms", math.sqrt(opamp["schematic"][position]["white"]) * 1e6),

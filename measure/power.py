@@ -27,7 +27,7 @@ BRANCHES = {
         "first": ("tailsw", "loadp", "loadn", "vbnloc", "casc"),
         "second": ("srcp", "srcn"),
         "pullup": ("outp", "outn"),
-        "drive": ("onlate", "onblate", "onlate2", "pullup"),
+        "drive": ("onlate", "onblate", "onlate2", "pullup", "onearly", "onbearly", "sinkkick"),
     },
     "atalf_cmfb": {
         "cmfb": ("tail", "mirror", "cmc"),

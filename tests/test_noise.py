@@ -149,6 +149,18 @@ def test_opamp_white_and_flicker_near_dc(position):
     assert both == pytest.approx(1e-14 * beta ** 2 * dc ** 2 * 1e3, rel=1e-2)
 
 
+def test_flicker_part_of_each_position():
+    frequency = np.array([1e2, 1e7])
+    flicker = {"a1": (frequency, 1e-10 / frequency), "a2": (frequency, 4e-10 / frequency)}
+    parts = output_noise(FIRST_CUT, 300.0, {"a1": 1e-8, "a2": 1e-8}, flicker)
+    alone = output_noise(FIRST_CUT, 300.0, {"a1": 0.0, "a2": 0.0}, flicker)
+    for position in ("a1", "a2"):
+        assert parts[f"{position}_flicker"] == pytest.approx(alone[position], rel=1e-12)
+        assert 0 < parts[f"{position}_flicker"] < parts[position]
+    assert parts["flicker"] == pytest.approx(parts["a1_flicker"] + parts["a2_flicker"], rel=1e-12)
+    assert output_noise(FIRST_CUT, 300.0, {"a1": 1e-8, "a2": 1e-8})["a1_flicker"] == 0.0
+
+
 def test_flicker_is_interpolated_in_log_log():
     frequency = np.array([1e3, 1e5])
     assert in_band(frequency, 1e-10 / frequency, np.array([1e4]))[0] == pytest.approx(1e-14, rel=1e-9)
