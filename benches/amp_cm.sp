@@ -20,19 +20,19 @@ Vsignal signal 0 0
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
 * Each op-amp's common mode is read 1 ns before its phase falls, in the last
-* 10 of 26 cycles. The worse of the two sets the figure.
+* 10 of 20 cycles. The worse of the two sets the figure.
 .control
 * reltol 1e-3 as in the filter's cm bench (design note 28)
 option reltol=1e-3
-tran 2n 3.28u
+tran 2n 2.53u 0 2n
 linearize v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 let dt  = time[1] - time[0]
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2 - vdd/2
 let cm2 = (v(xdut.o2p) + v(xdut.o2n))/2 - vdd/2
 let cm_a1_mv = 0
 let cm_a2_mv = 0
-let k = 16
-while k lt 26
+let k = 10
+while k lt 20
   let first  = cm1[floor((59e-9 + 125e-9*k)/dt)] * 1000
   let second = cm2[floor((121e-9 + 125e-9*k)/dt)] * 1000
   if abs(first) gt abs(cm_a1_mv)

@@ -16,7 +16,7 @@ ATALF op-amp turn-on and settling in both integrator positions
 * (measure.transfer), so 0.56 V puts about 0.25 V on both outputs.
 .param period  = 125n
 .param ramp    = 0.25u
-.param ncyc    = 24
+.param ncyc    = 18
 .param tlong1  = {ncyc*period + 1n}
 .param tlong2  = {tlong1 + 253n}
 .param tend    = {tlong2 + 252n}

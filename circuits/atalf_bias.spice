@@ -60,10 +60,9 @@ XMOFFQ   q              enb   vss            vss sg13_lv_nmos w=0.3u  l=0.13u as
 * Sized against the op-amps' series-switch kicks. At each turn-on vbp dips
 * about 14 mV and recovers within 10 ns, well inside the settling window.
 XCBP     vbp            vdd                      cap_cmim w=73u l=73u                                               $ 8.0 pF
-* vbn drives nothing outside the core, and this bypass doubles the core's
-* settling time. It stays because without it one cm mismatch seed at fast_hot
-* stops on a too small timestep at a phi1 edge (design note 32).
-XCBN     vbn            vss                      cap_cmim w=35u l=35u                                               $ 1.84 pF
+* vbn drives nothing outside the core and has no bypass. A capacitor there
+* adds a second pole inside the core's positive-feedback loop and doubles its
+* settling time after the supply ramp.
 XCBC     vbc            vss                      cap_cmim w=51.6u l=51.6u                                           $ 4.0 pF
 
 * wire loads
