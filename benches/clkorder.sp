@@ -16,7 +16,7 @@ Vsignal signal 0 0
 
 * Edges are counted from the start of cycle 4, after the supply ramp.
 .control
-tran 10p 0.76u 0 50p
+tran 10p 0.76u 0 100p
 
 let time_ns = time*1e9
 setscale time_ns

@@ -21,7 +21,7 @@ option numdgt=12
 * 1 TOhm from every node to ground and a 2 ns maximum step avoid (design
 * notes 28 and 41).
 option reltol=1e-3 rshunt=1e12
-tran 2n 2.53u 0 2n
+tran 2n 2.28u 0 2n
 wrdata wave.dat v(vdd) v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xa1.xcmfb_sum) v(xdut.xa2.xcmfb_sum)
 .endc
 

@@ -110,15 +110,15 @@ XL2N   h2vn  0 cap_cmim w=25.8u l=25.8u
 * -----------------------------------------------------------------------------
 * The switched levels are read 1 ns before phi1 (A1) and phi2 (A2) fall in the
 * last cycle. Crossover is the first frequency where the loop gain falls below
-* 1, found on a fine log grid and interpolated in dB. Phase margin is 180
+* 1, found on a log grid of 50 points a decade and interpolated in dB. Phase margin is 180
 * degrees plus the phase there, wrapped into -180 to 180 degrees.
 .control
 * The levels need a few tenths of a mV, which reltol 1e-3 gives (design note
 * 28); the loops are taken at the kit's 1e-4 again.
 option reltol=1e-3
-tran 2n 2.53u 0 10n
-let t1 = 19*period + 59e-9
-let t2 = 19*period + 121e-9
+tran 2n 2.03u 0 10n
+let t1 = 15*period + 59e-9
+let t2 = 15*period + 121e-9
 let x1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let o1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let x2 = (v(xdut.x2p) + v(xdut.x2n))/2
@@ -142,7 +142,7 @@ alter @icm1p[acmag] = 0
 alter @icm1n[acmag] = 0
 alter @icm2p[acmag] = 0
 alter @icm2n[acmag] = 0
-ac dec 100 1k 3g
+ac dec 50 1k 3g
 let tdm1 = -(v(h1x1p) - v(h1x1n))/(v(h1ap) - v(h1an))
 let tdm2 = -(v(h2x2p) - v(h2x2n))/(v(h2ap) - v(h2an))
 let adm1 = (v(h1o1p) - v(h1o1n))/(v(h1ap) - v(h1an))
@@ -157,12 +157,12 @@ alter @icm1p[acmag] = 0.5
 alter @icm1n[acmag] = 0.5
 alter @icm2p[acmag] = 0.5
 alter @icm2n[acmag] = 0.5
-ac dec 100 1k 3g
+ac dec 50 1k 3g
 let zc1 = (v(h1o1p) + v(h1o1n))/2
 let zc2 = (v(h2o2p) + v(h2o2n))/2
 alter chold1 = 1
 alter chold2 = 1
-ac dec 100 1k 3g
+ac dec 50 1k 3g
 let zo1 = (v(h1o1p) + v(h1o1n))/2
 let zo2 = (v(h2o2p) + v(h2o2n))/2
 let tcm1 = zo1/ac2.zc1 - 1
