@@ -128,13 +128,14 @@ testbenches apply.
 -----------------------------
 
 The table gives the filter's characteristics at the three corners. Every
-figure comes from CI's ``signoff run signoff/atalf.toml`` of commit c1dcf6f,
+figure comes from CI's ``signoff run signoff/atalf.toml`` of commit 2314335,
 run by ``.ci/run`` in a fresh clone. In every whole-filter bench both op-amp
 positions hold the extracted atalf_amp and the other blocks their
 schematics with estimated wire loads. The noise figure is an estimate: the
 kT/C of each switched capacitor folded into 0 to 4 MHz, plus each op-amp's
-``.noise`` in its on-state loop, weighted by the filter response. Three rows
-miss their limits, and section 8 gives their reasons.
+``.noise`` in its on-state loop, weighted by the filter response. The noise
+row and three of the settling budget's own bounds (turn-on, C_c's change
+and the DM crossover) miss their limits, and section 8 gives their reasons.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -147,149 +148,200 @@ miss their limits, and section 8 gives their reasons.
      - Source
    * - -3 dB frequency (kHz)
      - 460 to 540
-     - 497.8
-     - 508.6
-     - 499.5
+     - 499.3
+     - 498.2
+     - 499.2
      - extracted op-amp
    * - gain at 50 kHz (dB)
      - -0.5 to 0.5
-     - 0.009
-     - -0.012
-     - -0.035
+     - -0.021
+     - 0.016
+     - -0.048
      - extracted op-amp
    * - attenuation at 2 MHz (dB)
      - at least 20, tt
-     - 22.64
-     - 
-     - 
+     - 22.53
+     -
+     -
      - extracted op-amp
    * - tone gain at 100 kHz, 0.5 Vpp (dB)
      - -0.5 to 0.5
-     - -0.009
-     - 0.017
-     - -0.012
+     - -0.008
+     - -0.008
+     - -0.017
      - extracted op-amp
    * - THD at 100 kHz, 0.53 Vpp output, 80 samples (dB)
      - at most -50 (-60 at tt, stretch)
-     - -97.8
-     - -73.3
-     - -74.3
+     - -86.2
+     - -85.6
+     - -101.5
      - extracted op-amp
    * - output swing of the THD tone (Vpp)
      - at least 0.5
      - 0.529
-     - 0.531
+     - 0.530
      - 0.529
      - extracted op-amp
    * - supply power (mW)
      - at most 1.0, tt
-     - 0.957
-     - 
-     - 
+     - 0.992
+     -
+     -
      - extracted op-amp
    * - output noise, 1 to 500 kHz, 85 C, estimate (uV rms)
      - at most 250
-     - 278.3
-     - 267.9
-     - 291.7
+     - 295.0
+     - 279.1
+     - 313.9
      - extracted op-amp, missed
    * - output CM error, A1 / A2 (mV)
      - at most 50
-     - 12.1 / 24.5
-     - 12.1 / 20.3
-     - 9.0 / 20.6
+     - 15.4 / 35.0
+     - 8.3 / 31.5
+     - 21.5 / 33.9
      - extracted op-amp
    * - output CM error, 10 mismatch seeds, worst (mV)
      - at most 50
-     - 36.6
-     - 32.6
-     - 32.3
+     - 42.8
+     - 39.5
+     - 41.9
      - extracted op-amp
    * - settling of a 0.25 V step to 0.1%, A1 / A2 (ns)
      - at most 40
-     - 50.0 / 52.2
-     - 63.6 / 74.4
-     - 33.2 / 48.6
+     - 31.2 / 31.6
+     - 37.9 / 38.0
+     - 24.5 / 25.5
+     - extracted op-amp
+   * - turn-on to the output CM within 50 mV, A1 / A2 (ns)
+     - at most 8
+     - 17.6 / 14.7
+     - 27.5 / 23.4
+     - 8.5 / 8.8
      - extracted op-amp, missed
-   * - DM loop phase margin, worst of A1 and A2 (deg)
+   * - C_c's change to 10 ns after the edge, A1 / A2 (mV)
+     - at most 10
+     - 118 / 126
+     - 136 / 144
+     - 61 / 77
+     - extracted op-amp, missed
+   * - DM loop crossover, A1 / A2 (MHz)
      - at least 45
-     - 51.4
-     - 48.0
-     - 51.9
+     - 48.8 / 61.0
+     - 36.0 / 44.1
+     - 64.4 / 81.2
+     - extracted op-amp, missed at slow_cold
+   * - DM loop phase margin, worst of A1 and A2 (deg)
+     - at least 65 (row: 45)
+     - 76.8
+     - 74.8
+     - 77.4
      - extracted op-amp
    * - CM loop phase margin, worst of A1 and A2 (deg)
      - at least 45
-     - 64.0
-     - 62.5
-     - 62.9
+     - 73.2
+     - 71.8
+     - 72.0
      - extracted op-amp
    * - CM error ratio a cycle after a cmc kick
      - at most 0.5
-     - 0.57
-     - 0.86
-     - 0.54
-     - extracted op-amp, missed
+     - 0.23
+     - 0.37
+     - 0.22
+     - extracted op-amp
    * - op-amp DC gain at the end of an on phase (dB)
      - at least 60
-     - 73.1
-     - 76.5
-     - 69.6
+     - 73.3
+     - 76.2
+     - 69.5
      - schematic replica at the extracted levels
    * - least VDS - VDSAT of the signal path (mV)
      - at least 50
-     - 63.7
-     - 57.6
-     - 63.7
+     - 70.5
+     - 63.5
+     - 57.7
      - schematic replica at the extracted levels
    * - CMFB input offset, sigma of 10 seeds (mV)
      - at most 3.3, tt
-     - 2.45
-     - 
-     - 
+     - 1.90
+     -
+     -
      - schematic
    * - bias current 5 us after a 0.1 or 100 us ramp, least (uA)
      - at least 4
-     - 9.66
-     - 5.88
-     - 14.99
+     - 9.63
+     - 5.87
+     - 14.91
      - schematic
    * - clock non-overlap at the buffer outputs (ns)
      - at least 2
-     - 3.72
-     - 3.68
+     - 3.69
+     - 3.63
      - 3.77
      - schematic, whole filter
    * - model -3 dB frequency against the transistors (%)
      - at most 3
-     - 0.28
-     - 0.93
-     - 0.09
+     - 0.03
+     - 0.29
+     - 0.03
      - model and extracted op-amp
    * - model -3 dB frequency (kHz)
      - 460 to 540
-     - 499.50
-     - 501.08
-     - 499.35
+     - 499.57
+     - 499.54
+     - 499.42
      - model
    * - model gain at 50 kHz (dB)
      - -0.5 to 0.5
-     - -0.012
-     - 0.049
+     - -0.005
+     - -0.005
      - -0.006
      - model
 
 The drawn op-amp's own row, from CI's ``signoff run signoff/atalf_amp.toml``
-of the same commit, gives a worst output CM error of 26.9, 24.9 and 23.4 mV
-at tt, slow_cold and fast_hot (limit 50 mV). The cell measures 161.1 x
-378.6 um, with zero DRC errors and an LVS match of 86 devices.
+of the same commit, gives a worst output CM error of 34.8, 31.3 and 34.1 mV
+at tt, slow_cold and fast_hot (limit 50 mV). The cell measures 163.2 x
+391.1 um, with zero DRC errors and an LVS match of 108 devices.
+
+The supply power at tt splits by branch as the table below gives, from the
+power bench (``signoff sim sweeps/power.toml power --corner tt``, commit
+b07c87a, extracted op-amp). It runs the tone deck with each block on a
+sensed supply and each op-amp channel that ends on VDD sorted by the net at
+its other end, over the tone bench's 80 periods. The branches sum to the
+supply's power within 0.1%.
+
+.. list-table:: Supply power by branch at tt
+   :header-rows: 1
+
+   * - Branch
+     - Power (mW)
+   * - first stages of A1 and A2 (tail, loads, sink gate, cascode replica)
+     - 0.252
+   * - second stages of A1 and A2
+     - 0.346
+   * - CMFB amplifiers, running continuously
+     - 0.156
+   * - output pull-ups (each output returned to VDD every period)
+     - 0.098
+   * - network C_DC plate drivers and their latch
+     - 0.050
+   * - bias
+     - 0.036
+   * - op-amp and CMFB switch drive
+     - 0.028
+   * - clock buffers
+     - 0.015
+   * - VCM divider
+     - 0.012
+   * - total
+     - 0.992
 
 5. Timing
 ---------
 
 The receiver supplies phi1 and phi2. The clock buffers (``atalf_clk``)
-derive for each phase a raw copy (p, pb) and a copy delayed by 0.90 to
-1.17 ns (pd, pdb), and order every edge as the table below gives. The raw
-phases of the two clocks stay 3.68 ns apart or more at every corner.
+derive for each phase a raw copy (p, pb) and a copy delayed by 0.89 to
+1.15 ns (pd, pdb), and order every edge as the table below gives. The raw
+phases of the two clocks stay 3.63 ns apart or more at every corner.
 
 .. list-table:: Edge order
    :header-rows: 1
@@ -299,20 +351,20 @@ phases of the two clocks stay 3.68 ns apart or more at every corner.
      - At the start of the next
    * - 1
      - sampling switches to ground open (raw phase)
-     - x switches of the new integrator close
+     - x switches of the new integrator close (raw phase)
    * - 2
      - x switches of the ending integrator open
-     - its op-amp turns on
+     - C_DC plates move (raw phase, through their latch)
    * - 3
      - its op-amp turns off (delayed phase)
-     - C_DC plates move (delayed phase)
+     - its op-amp turns on (delayed phase)
 
 The input comes from an upstream stage of the same kind. It holds its valid
 level from the start of phase 2 until at least 2 ns after phi2 falls, then
 rises to VDD with a 2 ns edge through 500 ohm and settles early in phase 1.
 The filter takes its sample when the raw phase-2 switches to ground open,
 just after phi2 falls. Between 1 ns before phi2 falls and that instant the
-input moves by at most 5.4e-5% of a step. The output is read 1 ns before phi2
+input moves by at most 5.3e-5% of a step. The output is read 1 ns before phi2
 falls, where the next stage of the same kind samples it.
 
 6. Typical curves
@@ -340,12 +392,10 @@ schematics, and the model plots are the real-number model.
      - CI's ``signoff run`` of commit 8a8a539, tt, extracted op-amp
    * - Settling of A1 and A2 turned on into a 0.25 V step
      - doc/plots/settle.png
-     - ``signoff sim signoff/atalf.toml settle --corner tt``, commit e49c91e,
-       extracted op-amp
+     - CI's ``signoff run`` of commit 2314335, tt, extracted op-amp
    * - Output CM error of the 10 mismatch seeds at each corner
      - doc/plots/cm_seeds.png
-     - ``signoff sim signoff/atalf.toml cm --corner C --samples 10``, commit
-       e49c91e, extracted op-amp
+     - CI's ``signoff run`` of commit 2314335, extracted op-amp
    * - THD and SFDR against output amplitude, model at three corners, with
        the transistors' 80-sample THD
      - doc/plots/linearity.png
@@ -360,7 +410,7 @@ schematics, and the model plots are the real-number model.
      - ``make noise-spectrum``, commit e49c91e, model
    * - Layout of atalf_amp
      - doc/plots/layout.png
-     - ``make layout-plot``
+     - ``make layout-plot``, commit 72aec76
 
 .. image:: plots/response_corners.png
 .. image:: plots/settle.png
@@ -392,12 +442,11 @@ ordinary sampling instant), and the noise from ``.noise`` of each on-state
 loop. The table gives them as CI's run printed them.
 
 The op-amps of A1 and A2 have the same gain parameters, because the DC
-sweep sees no capacitor. A negative settling error means that the output
-at the sampling instant lies beyond the level that a stretched phase
-settles to (design note 33). The noise parameters are at the corner's own
+sweep sees no capacitor. With the revised op-amp every settling error is positive, where the
+earlier op-amp gave negative ones at slow_cold (design note 33). The noise parameters are at the corner's own
 temperature.
 
-.. list-table:: Model parameters from CI's run of commit c1dcf6f
+.. list-table:: Model parameters from CI's run of commit 2314335
    :header-rows: 1
 
    * - Parameter
@@ -425,29 +474,29 @@ temperature.
      - 4118.7 / 1647.5
      - 3369.8 / 1347.9
    * - e0 (gain at 0 V, dB)
-     - 2.290e-4 (73.4)
-     - 1.768e-4 (76.2)
-     - 3.345e-4 (69.8)
+     - 2.180e-4 (73.8)
+     - 1.631e-4 (76.9)
+     - 3.329e-4 (69.9)
    * - e2 (1/V^2)
-     - -1.063e-4
-     - -1.713e-4
-     - -0.439e-4
+     - -1.014e-4
+     - -1.581e-4
+     - -0.447e-4
    * - e4 (1/V^4)
-     - 3.533e-4
-     - 3.949e-4
-     - 4.077e-4
+     - 3.355e-4
+     - 3.639e-4
+     - 4.052e-4
    * - settling error, A1 / A2
-     - 1.08e-4 / 6.51e-4
-     - -1.31e-3 / -4.25e-3
-     - 0.99e-4 / -0.44e-4
+     - 8.83e-5 / 8.73e-5
+     - 2.29e-4 / 1.90e-4
+     - 2.09e-5 / 1.48e-5
    * - kT/C charge per cycle, integrator 1 / 2 (fC rms)
      - 0.295 / 0.158
      - 0.272 / 0.146
      - 0.305 / 0.163
    * - op-amp input noise, A1 / A2 (uV rms)
-     - 96.4 / 113.7
-     - 82.2 / 97.1
-     - 110.5 / 130.9
+     - 104.1 / 122.1
+     - 83.2 / 96.9
+     - 124.4 / 147.4
 
 The self-check (``make model-check``, part of ``make test``) runs the model
 with the design script's exact capacitors, once with ideal op-amps and once
@@ -543,14 +592,14 @@ there gives its best figure and its reason.
    * - Item
      - State
    * - output noise
-     - The estimate is 278.3, 267.9 and 291.7 uV rms against 250. Three op-amp sizings are recorded in design notes 17 and 18.
-   * - settling to 0.1%
-     - A2 takes 74.4 ns against 40 at slow_cold, because the first stage restores C_c's charge through its CM loop at turn-on. Three attempts are recorded in design note 19.
-   * - CM error ratio after a kick
-     - The worst ratios are 0.57, 0.86 and 0.54 against 0.5, after three CMFB attempts (design note 24) and the op-amp's (note 19).
+     - The estimate is 295.0, 279.1 and 313.9 uV rms against 250. The written budget (design note 36) finds the row out of reach at 1 mW with the present network and CMFB: 1.20 mW with the tracked nulling zero, 0.94 mW only with A1's level raised and a 48 uW CMFB amplifier, which is not designed.
+   * - turn-on
+     - The output CM comes within 50 mV of VDD/2 27.5 ns after the edge at slow_cold against 8 ns. Three attempts are recorded in design note 37.
+   * - C_c's charge
+     - C_c's voltage moves by up to 144 mV a side to 10 ns after the edge against 10 mV, read while the drawn op-amp is still turning on (design note 37).
+   * - DM loop crossover
+     - A1 crosses at 36.0 MHz at slow_cold against 45 MHz, with 74.8 degrees. Only more first-stage current raises it at the same noise (design notes 36 and 38).
    * - corner crossings
-     - A1's pair keeps 33.9 mV of headroom at ff, 1.08 V and 85 C against 50 mV on the schematic. The sweep was not run on the extracted op-amp.
-   * - CPU time of CI
-     - CI took 207 CPU-minutes and 31 minutes on eight cores against the aims of 150 and 30. The bias's vbn bypass, which sets the record lengths, stays until the CMFB offset has more margin (design note 32).
+     - A1's pair keeps 37.0 mV of headroom at ff, 1.08 V and 85 C against 50 mV, and the CM ratio reaches 0.71 and 1.04 at two crossings (design note 43).
    * - model linearity
-     - The model's THD lies 12 to 51 dB under the transistors' at 0.5 Vpp (design note 34).
+     - The model's THD lies under the transistors' at 0.5 Vpp, and the transistors' own figures at reltol 1e-3 are set partly by integration error (design notes 34 and 42).

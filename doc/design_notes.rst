@@ -789,3 +789,284 @@ another layout build was running on the machine at the same time. Each
 `build/layout`, so builds in separate copies never share the file. Both
 layout builds of the faults then ran in CI's run of commit c1dcf6f, and both
 faults were caught.
+
+36. Noise, settling and power budget
+------------------------------------
+
+The op-amps set the output noise, the settling and most of the power
+together, so they were budgeted in one pass before the op-amp was revised.
+The sampled white noise of a position goes as n_f kT/(beta C_c) times its
+in-band share, its 1/f part as the pair and sink coefficients over their
+areas, the settling as C_c/(beta gm1), and the power as the sum of the
+branches. The constants were measured on the extracted atalf_amp of commit
+35a38af (``signoff sim signoff/atalf.toml BENCH --corner C`` for noise,
+opamp_op and loop at tt and fast_hot, and the power bench at tt).
+
+The measured constants are listed below, per side, with every noise figure
+at 85 C.
+
+===============================================  ===============  ===============
+ constant                                         tt               fast_hot
+===============================================  ===============  ===============
+ C_c                                              1.2 pF           1.2 pF
+ beta, A1 / A2                                    0.487 / 0.621    0.487 / 0.621
+ pair current and gm1                             65 uA, 0.91 mS   100 uA, 1.05 mS
+ sink current and gm                              79 uA, 0.99 mS   121 uA, 1.10 mS
+ n_f                                              2.22             2.16
+ second-stage current and gm2                     154 uA, 1.32 mS  240 uA, 1.67 mS
+ in-band share of the sampled variance, A1 / A2   0.72 / 0.29      0.72 / 0.29
+ in-band 1/f noise, A1 / A2                       105 / 48 uV      104 / 48 uV
+ kT/C of the network                              140 uV           147 uV
+===============================================  ===============  ===============
+
+The pair carries 44% of the white and 79% of the 1/f noise, the sinks 24%
+and 19%, the loads 9% and 3%, and the second stage and the nulling
+resistors the rest of the white part. The crossover goes as
+m beta/(c beta_0) for a first-stage current m and a C_c c times today's, and
+must reach 45 MHz at slow_cold. Power at tt is 0.36 mW that the op-amps do
+not set, 0.12 mW per first stage at today's current and 0.17 mW per second
+stage.
+
+The table below gives the least power at tt that meets the noise row at
+fast_hot with a 45 MHz crossover at slow_cold, one lever added per row.
+
+================================  ===========  ============  ===========  ==========
+ case                              C_c A1/A2    tail A1/A2    noise (uV)   power (mW)
+================================  ===========  ============  ===========  ==========
+ today                             1.2 / 1.2    130 / 130     291.7        0.946
+ gm2 raised to 2.7 mS              1.92 / 1.38  329 / 204     249.5        1.75
+ tracked nulling zero instead      1.92 / 1.38  329 / 204     249.5        1.20
+ + A1's level raised 1.47 times    1.20 / 0.90  255 / 122     249.1        1.05
+ + pair twice as long              1.14 / 0.84  252 / 118     248.8        1.05
+ + CMFB amplifiers at 48 uW        1.14 / 0.84  252 / 118     248.8        0.94
+================================  ===========  ============  ===========  ==========
+
+A1's level is a network change: o1 peaks at 0.68 of the output, so C_F1,
+C_D and C_12 can be divided by 1.47 with the response unchanged. The CMFB
+amplifiers run continuously and take 0.154 mW, and a single-stage amplifier
+at about 48 uW is not designed. 250 uV is therefore out of reach at 1 mW
+with the present network and CMFB: the tracked zero alone needs 1.20 mW, the
+network change brings it to 1.05 mW, and only a new CMFB amplifier as well
+closes the row, at 0.94 mW. These figures hold today's n_f and noise shares
+and scale the first stage at constant density, so each would need the
+noise, loop, settle and tone benches at the three corners. No sizing of
+this table was built in this revision.
+
+37. C_c's charge at turn-on
+---------------------------
+
+The settle row was missed at every corner (A2 74.4 ns at slow_cold on the
+extracted op-amp), and C_c's voltage moved by 60 to 109 mV a side between
+the end of one on phase and 10 ns after the next edge. The waveforms of V1,
+the folding node, the tail, the sink sources and the sink gate (vbnloc)
+were saved across both edges on a flattened schematic of commit 35a38af at
+slow_cold. They show that most of the charge is lost at turn-on, not while
+the op-amp is off:
+
+* While off, the cut sinks let their sources rise to about vbnloc - VT.
+  When the switches ground them at turn-on, the sinks' gate capacitance
+  pulls vbnloc down by 120 mV, and the diode needs about 10 ns to restore
+  it. The sinks run in weak inversion, so they carry almost nothing for
+  those ns, the pair fills both folding nodes to 0.5 to 0.65 V, the
+  cascodes turn off, and the loads charge V1.
+* The tail starts at ground, dips to -0.5 V, and the pair conducts only
+  about 1.5 ns after the sinks, so the 80 fC the tail needs comes out of V1
+  through the cascodes.
+* The local switch delay was 2.2 ns at slow_cold on the schematic and about
+  4.5 ns on the extracted cell, whose delay, onlate, onblate and onlate2
+  nets carry 79 to 106 fF of wiring. Meanwhile cmc dips under the CMFB's
+  early C_CM step and the loads charge V1.
+* The charge that the cascodes carry into the folding node while off comes
+  back at turn-on. A 60 fF kick on the folding node kept V1's charge over
+  the off phase but left the error at 10 ns unchanged. The loads' backward
+  conduction into their cut sources is a smaller, level-dependent term.
+
+The candidates were compared on settle at slow_cold on the flattened
+schematic, A1 / A2.
+
+==============================================  =============  =============  ==============
+ candidate                                       settle (ns)    turn-on (ns)   C_c change (mV)
+==============================================  =============  =============  ==============
+ commit 35a38af                                  47.1 / 60.4    36.9 / 32.9    17.3 / 31.2
+ folding node kicked up at turn-off              48.2 / 60.9    38.7 / 35.4    20.9 / 39.3
+ tail left floating, switched after the sinks    56.4 / 69.4    45.2 / 41.7    23.9 / 19.0
+ folding node pulled to VDD while off            63.4 / 75.3    247 / 247      17.5 / 8.0
+ early tail, R_z 4.2 kOhm                        46.3 / 47.6    31.8 / 28.9    0.8 / 7.4
+ and the local delay at a third                  44.7 / 46.0    7.0 / 7.3      14.7 / 8.5
+ early tail, short delay, R_z 3.3 kOhm           37.1 / 35.2    7.6 / 7.9      12.7 / 5.5
+ and a 50 fF kick on the sink gate               34.2 / 33.8    13.3 / 12.3    57.0 / 65.4
+==============================================  =============  =============  ==============
+
+The noise bench was run on two of them, on the flattened schematic at
+fast_hot: commit 35a38af gives 286.4 uV (op-amps 245.7 uV), and R_z of
+3.3 kOhm 312.2 uV (275.3 uV). The early tail, the tail left floating, the
+local delay and the kicks change only what happens at the edges, so they
+leave the small-signal circuit, and with it the noise and its shares,
+unchanged. The folding node pulled to VDD adds an off device on each
+folding node, which the noise bench does not see. With the last candidate
+the noise bench puts the pair at 44%, the sinks at 23%, the loads at 10%
+and the cascodes at 1% of A1's noise at fast_hot (extracted, commit
+b07c87a), the shares of note 36. Every switch of these candidates sits at a rail
+with full gate drive. The folding node pulled to VDD keeps the cascodes off,
+but the fold current above the pair's is only two tail units, so the node
+comes back at 0.05 V/ns and the loads charge V1 for 20 ns.
+
+The op-amp now takes the last candidate. An early tail switch (8u) and a
+second tail ground device in series, both driven from onb through their own
+inverters, fill the tail from its source before the sinks switch and still
+ground it at the late edge. The local delay resistor is 7 kOhm (12.7 um), so
+the switches follow the edge by 1.3 ns at slow_cold on the schematic. A
+50 fF capacitor from an inverter on onblate kicks the sink gate up as the
+sinks switch on. R_z is 3.3 kOhm (note 38).
+
+On the extracted cell the settle row is met at every corner, but turn-on
+and C_c's change are not. The sinks switch about 1 ns later than on the
+schematic, and a kick from a VDD swing cannot follow the sources' rise
+(0.22 V at slow_cold, 0.37 V at fast_hot) or the sinks' gate capacitance
+over the corners: the capacitor that cancels the dip is near zero at
+slow_cold and about 90 fF at fast_hot. 50 fF gives the smallest worst
+turn-on of 0, 35 and 50 fF, each drawn and extracted, although 0 fF gives
+11.3 / 10.1 ns at slow_cold and 44.0 / 40.1 ns at fast_hot. A kick that
+follows the sources' rise, from a copy of a sink with its source cut in the
+opposite phase, would need its drain cut as well, and was not tried. The
+folding node, the tail and the sink gate were three attempts on turn-on and
+C_c's charge, and both own rows stay in ``signoff/pending`` with their best
+figures. The C_c change that the settle bench prints is read at 10 ns,
+while the extracted op-amp is still turning on (it starts about 2 ns later
+than the schematic), so on the drawn cell it ranks the candidates less well
+than turn-on does.
+
+38. The differential loop and the nulling resistor
+--------------------------------------------------
+
+The loop bench injected its common-mode test current in the same AC
+analysis as its differential signal. The extracted cell is not exactly
+symmetric (the X nodes carry 21.4 and 18.9 fF, the first-stage outputs
+103.9 and 105.9 fF), so part of that current reached the differential
+loop, which read 12 to 23% high in crossover at tt and a few degrees off
+in margin (commit 35a38af with the current set to zero in a copy: 36.2 /
+42.1 MHz against 41.1 / 51.7 MHz). Each injection now has its own AC
+analysis.
+
+R_z is rppd of the bias resistor's 1 um width, so it tracks 1/gm2 of the
+constant-gm reference. On the flattened schematic at slow_cold, 0.94, 1.9,
+2.8, 3.7 and 4.7 kOhm gave a crossover of 30.8 / 36.0, 32.1 / 38.0,
+35.4 / 43.5, 41.9 / 54.2 and 52.9 / 70.2 MHz with 58.8 / 54.6, 72.9 / 71.1,
+85.5 / 85.2, 95.7 / 95.2 and 101.7 / 98.9 degrees. Above about 2.5 kOhm
+the zero falls under the crossover and lifts it, and above 4 kOhm it leaves
+a doublet of about 6 ns in the settling. 3.3 kOhm is taken. Every MHz of
+crossover that R_z buys widens the closed-loop noise band without lowering
+the density, so the noise at fast_hot rose from 291.7 to 313.9 uV
+(extracted). Only more gm1 raises the crossover at the same noise, which
+the budget of note 36 prices.
+
+39. X at turn-on and the C_DC plate latch
+-----------------------------------------
+
+The settle bench reads X where the delayed phase crosses VDD/2. At
+slow_cold it read 219 / 392 mV (A1 / A2) on the extracted op-amp of commit
+35a38af, against 350 mV. The settle deck of that run, rerun with X2, o1,
+C_12's switched plate and its C_DC plate saved, shows the sequence at A2's
+edge. While A2 is off its X sits at 0.53 V CM. When p2 closes the X
+switches, C_12's grounded plate shares its charge and X2 falls to 0.40 V
+CM. The C_DC plate falls from VDD only after the latch that p2d resets,
+about 2 ns after p2, so the bench reads X2 before that fall. The op-amp
+itself starts about 7 ns after the phi edge, when both plates have moved
+and X2 is at 0.21 V CM.
+
+The latch that times the C_DC plates is now set and reset by p1 and p2
+instead of p1d and p2d (commit 550f8f9). The plates still move only after
+the X switches of their phase have closed, or while their switched plate is
+grounded, so the charge balance is unchanged, and they move about 0.9 ns
+earlier, before either op-amp starts. In the same run at slow_cold X reads
+235 / 354 mV, and X's dip below ground over the edges falls from -50 to
+-16 mV. The tone and response at tt move by 0.9 dB of THD (-96.9 dB) and
+0.07 kHz. With the revised op-amp, which starts earlier, X reads 229 /
+368 mV at slow_cold (note 37).
+
+40. CMFB offset and the vbn bypass
+----------------------------------
+
+The CMFB amplifier's offset was 2.66 mV sigma over 300 seeds, so a new
+mismatch draw of the 10-seed row (3.3 mV) failed about one time in eight,
+and the bias's vbn bypass, which doubles the bias's settling after the
+supply ramp, could not be removed without a new draw (note 32). The
+amplifier's tail is now two units (20 uA), with four pair units and two
+diode units a side and mirrors of two, every NMOS unit still 2u/1u. Its
+transconductance to cmc (440 uS), its node levels and its slew current are
+unchanged. It gives 2.03 mV over 300 seeds with the bypass and 2.09 mV
+without (``make cmfb-offset``), and 1.90 mV over the 10 seeds of the row. Longer diodes (1.25 um) gave
+1.80 mV but slowed the diode node and raised the CM ratio at tt from 0.57
+to 0.61, and 1.5 um diodes to 0.73. The change costs 24 uW for the two
+CMFBs at tt.
+
+XCBN is removed. In a 6 us record of the whole filter at tt the output CMs
+come within 0.5 mV of their final levels at 2.31 us instead of 3.00 us, and
+within 0.2 mV at 2.75 us instead of 3.62 us. The late decay is the same in
+both (0.58 to 0.60 every 250 ns), set by XCBP on vbp inside the core's
+loop, which stays because it holds vbp against the op-amps' switch kicks.
+
+41. Record lengths after the vbn bypass
+---------------------------------------
+
+With the CMFB offset at 2.09 mV sigma over 300 seeds (note 40), the vbn
+bypass was removed, and the records that wait for the bias were cut by
+0.75 us: cm from 3.28 to 2.53 us, amp_cm from 26 to 20 cycles, and the
+settle bench and the model's settling run from 24 to 18 ordinary cycles.
+Without the bypass, one cm seed at fast_hot stopped again on a too small
+timestep at a phi1 edge (1.13 us), as in note 32. cm and amp_cm now set a
+2 ns maximum step, which adds few steps because the clock edges already set
+about 250 steps a period, and all 10 seeds at fast_hot then complete, with
+a worst error of 42.1 mV (``signoff sim signoff/atalf.toml cm --corner
+fast_hot --samples 10``, commit b07c87a with this change). Settle at 18
+cycles reads as at 24 (31.2 / 31.6 ns at tt, 24.5 / 25.5 ns at fast_hot),
+amp_cm 34.8 mV at tt, and the model's corner 0.03% from the transistors'
+at tt.
+
+CI's run of that state (commit 1c571cb with the layout picture, 72aec76)
+took 23.8 minutes and 155.9 CPU-minutes, still over the aim of 150. The
+loop deck, which had grown with its third AC analysis (note 38), now reads
+its levels at 15 periods and takes 50 points a decade. clkorder steps at
+100 ps at most instead of 50 ps, and cm ends at 2.28 us, where the output
+CMs lie within 0.5 mV of their final levels. Between the two CI runs the
+DM margins moved by 0.04 degrees or less, the crossovers by 0.1 MHz or
+less, the clock figures by 4 ps or less and the cm errors by 0.3 mV or
+less. Cutting opamp_op from 20 to 14 cycles was
+tried and not taken, because A2's headroom moved by 3 mV. CI's run of
+commit 2314335 then took 19.9 minutes of wall time and 136.0 CPU-minutes on
+eight cores (``.ci/run`` in a fresh clone with an empty HOME), and would
+need at least 68 minutes on two cores by its CPU time, which was not run.
+
+42. Tone tolerance at slow_cold
+-------------------------------
+
+After the revised turn-on, tone at slow_cold gives a THD of -85.6 dB at
+reltol 1e-3, the tolerance that CI runs (``signoff sim signoff/atalf.toml
+tone --corner slow_cold``, commit b07c87a). The same deck at reltol 1e-4,
+run outside CI, gives -99.9 dB, with the gain within 0.001 dB and the power
+within 0.001 mW, and took 890 s of CPU. At tt in note 28 the two
+tolerances ranked the other way round (-82.8 dB at 1e-4, -98.2 dB at 1e-3,
+-100.5 dB at 1e-5), so at these levels the harmonics of a single run are
+set by its integration error, and the THD row's margin (-50 dB) is read
+from the worse of the two. The model's -105.1 dB at slow_cold now lies
+5 dB under the 1e-4 figure. The model takes no level-dependent turn-on
+term, and ``make linearity`` was not run again.
+
+43. Corner crossings of the revised op-amp
+------------------------------------------
+
+``make crossings`` on commit b07c87a (extracted op-amp) met every settle,
+DC gain, overdrive, margin and start-up row at the eight crossings (section
+5 of the design review). Two rows miss. A1's input pair keeps 37.0 mV of
+VDS - VDSAT at fast_hot_low (ff, 1.08 V, 85 C), against 57.7 mV at
+fast_hot (1.32 V). The operating points of the two, printed from the
+opamp_op deck, show the cause: the pair's well sits at VDD, so at 1.08 V
+its source-bulk bias falls from 0.77 to 0.57 V, |VT| falls from 0.400 to
+0.373 V and VSG from 0.550 to 0.509 V, while the folding node, set by the
+replica, falls only from 0.299 to 0.285 V. The pair's VSD falls from 252
+to 225 mV against a VDSAT of 194 and 187 mV. A folding node that tracks the
+pair's well bias, or a pair whose well follows its tail with a longer
+channel, would hold the margin, and neither was tried. The CM ratio misses
+at slow_cold_bcs (0.71, A2 after the minus kick) and fast_hot_wcs (1.04, A1
+after the plus kick), where the three corners give 0.23 to 0.37. That was
+not analysed. Both stay open in ``signoff/pending``.

@@ -126,7 +126,9 @@ op-amp has changed since.
 ------------------------------------------------------
 
 The first cut was reviewed by reading its netlists and by short runs of its
-benches, and the revised op-amp plan by reading and hand calculation. The
+benches, and the revised op-amp plan by reading and hand calculation. Where
+the revision of section 4 has moved a figure, section 4 gives the present
+one. The
 results below are from CI's ``signoff run`` of commit 8a8a539, with the
 extracted atalf_amp in both op-amp positions, unless a row names another
 run. Schematic figures of commit 564876c are given where they differ.
@@ -268,51 +270,156 @@ run. Schematic figures of commit 564876c are given where they differ.
      - ``noise``: worst 291.7 uV at fast_hot, where cap_cmim bcs has 10%
        less capacitance.
 
-4. Corner crossings
+4. Findings on the corners, the drawn op-amp and the model
+----------------------------------------------------------
+
+The landed design of commit 4553ef4 was reviewed from its CI run and its
+settle deck, rerun with V1, the folding node and C_c saved, and the revised
+plan once more by reading and hand calculation. The results below are from
+CI's ``signoff run`` of commit 2314335 with the extracted atalf_amp in both
+positions unless a row names another run. Design notes 36 to 43 hold the
+attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 24 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R26
+     - C_c lost its common-mode charge at every turn-on, and only the CM
+       loop (6 to 9 MHz) restored it, which set the settle row.
+     - blocks settle, cm_ratio
+     - Early tail, local delay cut to 7 kOhm, 50 fF kick on the sink gate
+       (design note 37). Four other candidates compared at slow_cold.
+     - ``settle``: 31.2 / 31.6 ns at tt, 37.9 / 38.0 ns at slow_cold and 24.5 / 25.5 ns at fast_hot (A1 / A2), met against 40 ns; the budget's 34 ns is missed at slow_cold. Turn-on of 17.6 / 14.7, 27.5 / 23.4 and 8.5 / 8.8 ns (own row at most 8 ns) and
+       C_c's change of 118 / 126, 136 / 144 and 61 / 77 mV (own row at most 10 mV) are missed and listed in
+       ``signoff/pending`` after three attempts.
+   * - R27
+     - The differential loop was slow and under-damped at slow_cold.
+     - blocks settle
+     - R_z of 3.3 kOhm in the bias resistor's rppd (note 38), and the loop
+       bench takes each injection in its own AC analysis.
+     - ``loop``: DM margin 74.8 degrees or more at every corner (own row at least 65 degrees, met), DM
+       crossover 48.8 / 61.0, 36.0 / 44.1 and 64.4 / 81.2 MHz at tt, slow_cold and fast_hot (own row at least 45 MHz, missed at slow_cold,
+       pending).
+   * - R28
+     - Noise, settling and power were not budgeted together.
+     - blocks noise
+     - One written budget (design note 36). 250 uV is out of reach at
+       1 mW with the present network and CMFB (1.20 mW with the tracked
+       zero, 0.94 mW only with A1's level raised and a 48 uW CMFB).
+     - ``noise``: 295.0, 279.1 and 313.9 uV rms at tt, slow_cold and fast_hot (op-amps 259.8, 245.2 and 277.2 uV, 114 to 116 uV of it 1/f, kT/C 133 to 147 uV) against 250 uV, pending with the budget's
+       numbers. ``tone`` power at tt 0.992 mW (row 1.0 mW). The power
+       table by branch is in the datasheet.
+   * - R29
+     - A met own row (cm_ratio) had been moved into pending.
+     - gate eased
+     - Met again with the revised op-amp and CMFB. The row is no longer in
+       ``signoff/pending``.
+     - ``cmratio``: 0.23, 0.37 and 0.22 at tt, slow_cold and fast_hot against 0.5 (the review measured 0.57, 0.86 and 0.54).
+   * - R30
+     - THD at slow_cold and fast_hot (-73.3 and -74.3 dB) far under the
+       model's.
+     - costs margin
+     - Turn-on revised (R26). tone at slow_cold rerun at reltol 1e-4
+       outside CI (note 42).
+     - ``tone``: THD -86.2, -85.6 and -101.5 dB at tt, slow_cold and fast_hot at reltol 1e-3. At slow_cold -85.6 dB at reltol 1e-3
+       against -99.9 dB at 1e-4.
+   * - R31
+     - CI time set by the bias's settling.
+     - blocks landing on 2 cores
+     - CMFB offset 2.09 mV sigma over 300 seeds without the vbn bypass
+       (``make cmfb-offset``, note 40). The vbn bypass is removed, the records that wait for the bias are cut by 0.75 us, and the loop and clkorder decks take fewer points (note 41).
+     - ``.ci/run`` of commit 2314335: 19.9 minutes of wall time and 136.0 CPU-minutes on eight cores, against the aims of 30 minutes and 150 CPU-minutes.
+   * - R32
+     - No V1 level keeps V1 under VDD at slow_cold with headroom at
+       fast_hot.
+     - blocks the first turn-on route
+     - The condition is a bound on C_c's charge, printed by ``settle``.
+     - ``settle``: V1 reaches 1.21 to 1.29 V over the three corners while off. The charge that the cascodes
+       carry off V1 comes back at turn-on (note 37).
+   * - R33
+     - A wider driver cannot place the second pole.
+     - blocks settle, loop
+     - Tracked nulling zero (note 38).
+     - See R27. The margin peaks near 3.3 kOhm on the drawn cell (55.0,
+       58.0 and 57.1 degrees for 2.6, 3.3 and 4.2 kOhm at slow_cold, bench
+       before its fix).
+   * - R34
+     - Power does not close once noise and the loop are met.
+     - blocks power or noise
+     - Budget of note 36.
+     - See R28.
+   * - R35
+     - The pair at A2's turn-on at slow_cold.
+     - costs margin
+     - Early tail, so the pair conducts before the sinks. The C_DC plate
+       latch runs on the raw phases, so X is near its turn-on level when
+       the op-amp starts (note 39).
+     - ``settle`` at slow_cold: X 229 / 368 mV (A1 / A2) against a budget of 350 mV, which A2
+       misses. The tail source's least VSD over the first 10 ns is 377 /
+       346 mV against 490 / 484 mV at the end of the phase. X has no row.
+
+5. Corner crossings
 -------------------
 
 The block benches were run once at eight crossings of the specification's
-ranges, outside CI, by ``make crossings`` on commit 1ee7409 (schematic).
-Each crossing is a corner of ``sweeps/crossings.toml``: ss_hot (ss, 1.08 V,
-85 C, wcs passives), ff_cold (ff, 1.32 V, -40 C, bcs), fast_hot_low (ff,
-1.08 V, 85 C, bcs), slow_cold_high (ss, 1.32 V, -40 C, wcs), sf and fs (1.2 V,
-27 C, typical passives), slow_cold_bcs (ss, 1.08 V, -40 C, bcs) and
-fast_hot_wcs (ff, 1.32 V, 85 C, wcs). The table gives the worse of A1 and A2
-where a bench prints both, and marks a miss with an asterisk.
+ranges, outside CI, by ``make crossings`` on commit b07c87a, with the
+extracted atalf_amp in both positions. Each crossing is a corner of
+``sweeps/crossings.toml``: ss_hot (ss, 1.08 V, 85 C, wcs passives), ff_cold
+(ff, 1.32 V, -40 C, bcs), fast_hot_low (ff, 1.08 V, 85 C, bcs),
+slow_cold_high (ss, 1.32 V, -40 C, wcs), sf and fs (1.2 V, 27 C, typical
+passives), slow_cold_bcs (ss, 1.08 V, -40 C, bcs) and fast_hot_wcs (ff,
+1.32 V, 85 C, wcs). The table gives the worse of A1 and A2 and marks a miss
+with an asterisk. Turn-on, C_c's change, the DM crossover and the DM margin
+are the own rows of R26 and R27, and X at turn-on has no row.
 
 .. table::
 
-   ====================  ========  ========  ============  ==============  ========  ========  =============  ============
-   row (limit)           ss_hot    ff_cold   fast_hot_low  slow_cold_high  sf        fs        slow_cold_bcs  fast_hot_wcs
-   ====================  ========  ========  ============  ==============  ========  ========  =============  ============
-   headroom (50 mV)      71.3      58.4      33.9 *        67.5            75.3      57.2      67.2           66.1
-   DC gain (60 dB)       69.2      77.2      66.1          79.0            73.3      73.2      74.6           70.7
-   overdrive (300 mV)    583       901       715           773             712       726       535            956
-   settling (40 ns)      52.1 *    42.7 *    44.2 *        53.9 *          51.0 *    50.1 *    46.6 *         49.2 *
-   CM at sampling (50)   11.9      5.0       5.0           5.0             4.9       6.3       8.0            5.5
-   DM margin (45 deg)    61.1      57.0      62.9          56.1            60.1      59.5      54.3           63.9
-   CM margin (45 deg)    66.6      71.3      65.1          71.6            68.5      69.9      65.1           73.0
-   CM ratio (0.5)        3.14 *    0.87 *    0.75 *        4.94 *          2.68 *    1.13 *    0.80 *         6.56 *
-   zero start (50 mV)    15.1      5.9       5.4           7.6             6.7       7.1       9.4            5.6
-   start-up (4 uA)       9.41      9.50      13.37         6.77            9.75      9.51      7.84           11.16
-   start-up ratio        0.996     0.988     0.999         0.975           0.992     0.990     0.994          0.993
-   non-overlap (2 ns)    3.65      3.81      3.72          3.79            3.80      3.67      3.72           3.76
-   phase delay (0.5 ns)  1.47      0.67      1.12          0.84            1.00      0.94      1.15           0.91
-   ====================  ========  ========  ============  ==============  ========  ========  =============  ============
+   ======================  ========  ========  ============  ==============  ========  ========  =============  ============
+   row (limit)             ss_hot    ff_cold   fast_hot_low  slow_cold_high  sf        fs        slow_cold_bcs  fast_hot_wcs
+   ======================  ========  ========  ============  ==============  ========  ========  =============  ============
+   headroom (50 mV)        77.7      62.0      37.0 *        69.5            79.5      61.5      70.9           70.2
+   DC gain (60 dB)         68.7      77.4      66.2          78.9            73.5      73.4      75.1           70.9
+   overdrive (300 mV)      590       901       720           773             716       726       535            961
+   settling (40 ns)        38.9      24.8      26.8          37.0            31.4      31.8      21.4           36.6
+   turn-on (8 ns)          247.1 *   16.6 *    37.5 *        247.1 *         17.5 *    247.1 *   21.6 *         247.1 *
+   C_c change (10 mV)      125 *     137 *     85 *          171 *           130 *     122 *     155 *          103 *
+   X at turn-on (mV)       335       502       319           463             390       380       351            452
+   CM at sampling (50)     42.0      35.0      36.7          36.2            36.9      40.8      37.0           35.6
+   DM crossover (45 MHz)   38.1 *    60.6      54.3          42.8 *          49.3      48.7      49.9           47.5
+   DM margin (65 deg)      80.4      72.6      79.1          75.0            77.0      76.8      71.8           80.2
+   CM margin (45 deg)      69.7      74.0      66.5          75.7            71.3      73.3      67.1           77.0
+   CM ratio (0.5)          0.46      0.21      0.36          0.21            0.35      0.22      0.71 *         1.04 *
+   zero start (50 mV)      39.0      30.9      32.7          32.8            33.3      37.2      32.9           32.6
+   start-up (4 uA)         9.34      9.51      13.19         6.77            9.75      9.52      7.85           11.15
+   start-up ratio          0.982     0.992     0.987         0.982           0.993     0.993     0.992          0.996
+   non-overlap (2 ns)      3.59      3.79      3.70          3.77            3.79      3.60      3.63           3.77
+   phase delay (0.5 ns)    1.45      0.66      1.10          0.83            0.99      0.93      1.14           0.90
+   ======================  ========  ========  ============  ==============  ========  ========  =============  ============
 
-The divider (vcmdiv) holds vcm within 1 mV of VDD/2 at every crossing. The
-settling and CM ratio misses are those of the three corners (pending). The
-one new miss is the input pair's margin at fast_hot_low, 33.9 mV on A1's
-pair, against 54.8 mV at fast_hot (1.32 V), both on the schematic. The
-sweep was not run again with the extracted op-amp, on which opamp_op reads
-63.7 mV at fast_hot. The cause has not been analysed yet. It is listed in ``signoff/pending`` as crossing_headroom and is
-not mended.
+A turn-on of 247 ns means that the output CM stays more than 50 mV from
+VDD/2 for the whole stretched phase. The divider (vcmdiv) holds vcm within
+1 mV of VDD/2 at every crossing. Turn-on, C_c's change and the DM crossover
+miss as at the three corners (pending). Two rows miss only at the
+crossings. A1's input pair keeps 37.0 mV at fast_hot_low against 57.7 mV at
+fast_hot: the pair's well sits at VDD, so at 1.08 V its source-bulk bias
+falls from 0.77 to 0.57 V and its VSG by 41 mV, while the folding node falls
+only 14 mV (design note 43). The CM ratio reaches 0.71 at slow_cold_bcs and
+1.04 at fast_hot_wcs, which was not analysed. Both are listed in
+``signoff/pending`` (crossing_headroom, crossing_cm_ratio) and not mended.
+The sweep of commit 1ee7409 on the schematic gave 33.9 mV for the same pair.
 
-5. Runs
+6. Runs
 -------
 
-The results of section 3 come from CI's ``signoff run`` of commit 8a8a539
-(``.ci/run`` in a fresh clone), with the extracted atalf_amp in both op-amp
+The results of section 3 come from CI's ``signoff run`` of commit 8a8a539,
+and those of section 4 from that of commit 2314335 (``.ci/run`` in a fresh
+clone), with the extracted atalf_amp in both op-amp
 positions and the other blocks from their schematics. Schematic figures,
 the results of sections 2 and 4, and the runs that the rows name were made
 by ``signoff sim signoff/atalf.toml BENCH --corner CORNER``, one bench at

@@ -62,57 +62,61 @@ The table gives the state of each block in this revision. A drawn block is check
 
 | block | schematic | drawn | DRC | LVS | extracted netlist simulated |
 |---|---|---|---|---|---|
-| atalf_amp (op-amp with CMFB) | yes | yes, 161.1 x 378.6 um | 0 errors | match, 86 devices | in every bench of both configurations, in both positions |
+| atalf_amp (op-amp with CMFB) | yes | yes, 163.2 x 391.1 um | 0 errors | match, 108 devices | in every bench of both configurations, in both positions |
 | atalf_scnet | yes | no | | | |
 | atalf_bias | yes | no | | | |
 | atalf_clk | yes | no | | | |
 | atalf_vcm | yes | no | | | |
 
-The op-amp is a PMOS-input folded cascode with an NMOS common-source second stage, Miller compensated from each output to the first-stage output through an rppd nulling resistor. While it is off, every current path is cut at a rail (tail and loads by PMOS at VDD, fold sinks and second stage by NMOS at ground), so no switch sits at a mid-rail node. The cascode gate comes from a sink and cascode replica inside the cell. The CMFB is a switched-capacitor integrator whose output `cmc` drives half of the first-stage loads. The layout (doc/plots/layout.png, written by `make layout-plot`) places the input pair as a common-centroid quad with dummies, interdigitates sinks, loads and replica, and draws the compensation and CMFB capacitors as unit arrays with a ring of dummies tied to vss.
+The op-amp is a PMOS-input folded cascode with an NMOS common-source second stage, Miller compensated from each output to the first-stage output through an rppd nulling resistor. While it is off, every current path is cut at a rail (tail and loads by PMOS at VDD, fold sinks and second stage by NMOS at ground), so no switch sits at a mid-rail node. The cascode gate comes from a sink and cascode replica inside the cell. At turn-on an early switch on `onb` fills the tail before the sinks switch on, the switch drive follows the phase by about 1.3 ns, and a 50 fF kick lifts the sink gate against the pull of the sinks' own sources. The nulling resistor (3.3 kOhm) is of the bias resistor's rppd, so it tracks 1/gm2 of the constant-gm reference. The CMFB is a switched-capacitor integrator whose output `cmc` drives half of the first-stage loads. The layout (doc/plots/layout.png, written by `make layout-plot`) places the input pair as a common-centroid quad with dummies, interdigitates sinks, loads and replica, and draws the compensation and CMFB capacitors as unit arrays with a ring of dummies tied to vss.
 
 ## 5. Results
 
-The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit c1dcf6f (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response.
+The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit 2314335 (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response. Its 1/f part is 115.4, 116.5 and 114.4 uV of the op-amps' 259.8, 245.2 and 277.2 uV, with kT/C at 139.7, 133.2 and 147.3 uV.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (kHz) | response | 460 to 540 | 497.8 | 508.6 | 499.5 | met |
-| gain at 50 kHz (dB) | response | -0.5 to 0.5 | 0.009 | -0.012 | -0.035 | met |
-| attenuation at 2 MHz (dB) | response | at least 20, tt | 22.64 | | | met |
-| tone gain at 100 kHz (dB) | tone | -0.5 to 0.5 | -0.009 | 0.017 | -0.012 | met |
-| THD, 100 kHz, 0.53 Vpp output (dB) | tone | at most -50 | -97.8 | -73.3 | -74.3 | met |
-| power (mW) | tone | at most 1.0, tt | 0.957 | | | met |
-| output noise, 85 C, estimate (uV rms) | noise | at most 250 | 278.3 | 267.9 | 291.7 | missed |
-| output CM error, A1 / A2 (mV) | cm | at most 50 | 12.1 / 24.5 | 12.1 / 20.3 | 9.0 / 20.6 | met |
-| output CM error, 10 seeds, worst (mV) | cm | at most 50 | 36.6 | 32.6 | 32.3 | met |
-| settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 50.0 / 52.2 | 63.6 / 74.4 | 33.2 / 48.6 | missed |
-| DM phase margin, A1 / A2 (deg) | loop | at least 45 | 56.6 / 51.4 | 51.0 / 48.0 | 58.6 / 51.9 | met |
-| CM phase margin, A1 / A2 (deg) | loop | at least 45 | 65.0 / 64.0 | 63.5 / 62.5 | 63.9 / 62.9 | met |
-| bias start-up, 0.1 and 100 us ramps (uA) | startup | at least 4 | 9.66 | 5.88 | 14.99 | met |
-| model corner against transistors (%) | model | at most 3 | 0.28 | 0.93 | 0.09 | met |
+| -3 dB frequency (kHz) | response | 460 to 540 | 499.3 | 498.2 | 499.2 | met |
+| gain at 50 kHz (dB) | response | -0.5 to 0.5 | -0.021 | 0.016 | -0.048 | met |
+| attenuation at 2 MHz (dB) | response | at least 20, tt | 22.53 |  |  | met |
+| tone gain at 100 kHz (dB) | tone | -0.5 to 0.5 | -0.008 | -0.008 | -0.017 | met |
+| THD, 100 kHz, 0.53 Vpp output (dB) | tone | at most -50 | -86.2 | -85.6 | -101.5 | met |
+| power (mW) | tone | at most 1.0, tt | 0.992 |  |  | met |
+| output noise, 85 C, estimate (uV rms) | noise | at most 250 | 295.0 | 279.1 | 313.9 | missed |
+| output CM error, A1 / A2 (mV) | cm | at most 50 | 15.4 / 35.0 | 8.3 / 31.5 | 21.5 / 33.9 | met |
+| output CM error, 10 seeds, worst (mV) | cm | at most 50 | 42.8 | 39.5 | 41.9 | met |
+| settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 31.2 / 31.6 | 37.9 / 38.0 | 24.5 / 25.5 | met |
+| DM phase margin, A1 / A2 (deg) | loop | at least 45 | 80.5 / 76.8 | 77.5 / 74.8 | 81.9 / 77.4 | met |
+| CM phase margin, A1 / A2 (deg) | loop | at least 45 | 74.0 / 73.2 | 72.7 / 71.8 | 72.8 / 72.0 | met |
+| bias start-up, 0.1 and 100 us ramps (uA) | startup | at least 4 | 9.63 | 5.87 | 14.91 | met |
+| model corner against transistors (%) | model | at most 3 | 0.03 | 0.29 | 0.03 | met |
 
-The project's own rows come from the same run.
+The project's own rows come from the same run. Turn-on, C_c's change and the DM crossover are the settling budget's own bounds, and the THD figures at reltol 1e-3 are set partly by the simulator's integration error (design note 42).
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| CM error ratio a cycle after a cmc kick | cmratio | at most 0.5 | 0.57 | 0.86 | 0.54 | missed |
-| CM error after a 0 V start (mV) | cmratio | at most 50 | 25.3 | 21.6 | 21.4 | met |
-| CM error at the last sampling instant (mV) | settle | at most 50 | 27.7 | 21.7 | 25.2 | met |
-| THD tone output swing (Vpp) | tone | at least 0.5 | 0.529 | 0.531 | 0.529 | met |
-| least VDS - VDSAT of the signal path (mV) | opamp_op | at least 50 | 63.7 | 57.6 | 63.7 | met |
-| op-amp DC gain at the end of a phase (dB) | opamp_op | at least 60 | 73.1 | 76.5 | 69.6 | met |
-| smallest op-amp switch overdrive (mV) | opamp_op | at least 300 | 742 | 535 | 956 | met |
-| CMFB input offset, sigma of 10 seeds (mV) | cmfb_offset | at most 3.3, tt | 2.45 | | | met |
-| start-up reading over the one 50 us later | startup | 0.95 to 1.05 | 0.995 | 0.987 | 0.999 | met |
-| input move at the sampling switch (% of step) | response | at most 0.1 | 1.1e-6 | 7.5e-8 | 5.4e-5 | met |
-| clock non-overlap (ns) | clkorder | at least 2 | 3.72 | 3.68 | 3.77 | met |
-| delay of the delayed phases (ns) | clkorder | at least 0.5 | 0.97 | 1.17 | 0.90 | met |
-| model's -3 dB frequency (kHz) | model_corner | 460 to 540 | 499.50 | 501.08 | 499.35 | met |
-| model's gain at 50 kHz (dB) | model_corner | -0.5 to 0.5 | -0.012 | 0.049 | -0.006 | met |
+| CM error ratio a cycle after a cmc kick | cmratio | at most 0.5 | 0.23 | 0.37 | 0.22 | met |
+| CM error after a 0 V start (mV) | cmratio | at most 50 | 35.0 | 31.1 | 34.3 | met |
+| CM error at the last sampling instant (mV) | settle | at most 50 | 38.6 | 34.6 | 37.9 | met |
+| turn-on, A1 / A2 (ns) | settle | at most 8 | 17.6 / 14.7 | 27.5 / 23.4 | 8.5 / 8.8 | missed |
+| C_c's change to 10 ns after the edge, A1 / A2 (mV) | settle | at most 10 | 118 / 126 | 136 / 144 | 61 / 77 | missed |
+| DM crossover, A1 / A2 (MHz) | loop | at least 45 | 48.8 / 61.0 | 36.0 / 44.1 | 64.4 / 81.2 | missed at slow_cold |
+| DM phase margin, own bound (deg) | loop | at least 65 | 76.8 | 74.8 | 77.4 | met |
+| THD tone output swing (Vpp) | tone | at least 0.5 | 0.529 | 0.530 | 0.529 | met |
+| least VDS - VDSAT of the signal path (mV) | opamp_op | at least 50 | 70.5 | 63.5 | 57.7 | met |
+| op-amp DC gain at the end of a phase (dB) | opamp_op | at least 60 | 73.3 | 76.2 | 69.5 | met |
+| smallest op-amp switch overdrive (mV) | opamp_op | at least 300 | 747 | 535 | 961 | met |
+| CMFB input offset, sigma of 10 seeds (mV) | cmfb_offset | at most 3.3, tt | 1.90 |  |  | met |
+| start-up reading over the one 50 us later | startup | 0.95 to 1.05 | 0.994 | 0.992 | 0.997 | met |
+| input move at the sampling switch (% of step) | response | at most 0.1 | 1.1e-06 | 7.0e-08 | 5.3e-05 | met |
+| clock non-overlap (ns) | clkorder | at least 2 | 3.69 | 3.63 | 3.77 | met |
+| delay of the delayed phases (ns) | clkorder | at least 0.5 | 0.95 | 1.15 | 0.89 | met |
+| model's -3 dB frequency (kHz) | model_corner | 460 to 540 | 499.57 | 499.54 | 499.42 | met |
+| model's gain at 50 kHz (dB) | model_corner | -0.5 to 0.5 | -0.005 | -0.005 | -0.006 | met |
 
 The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (opamp_a1_uvrms against opamp_a1_schematic_uvrms, and the same for A2, as the noise bench printed them in the same run; design note 31). The CMFB offset row simulates the CMFB schematic alone.
 
-The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of the same commit, is the worst output CM error over the last ten of 26 sampling instants of both positions: 26.9, 24.9 and 23.4 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (65.9 to 76.0 mV) by that row and the crossed-over pair by LVS. The filter's own planted fault, C_F2's trim unit dropped from the capacitor array, moves the model's corner to 546.6 to 548.4 kHz, and the model_corner row catches it.
+The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of the same commit, is the worst output CM error over the last ten of 20 sampling instants of both positions: 34.8, 31.3 and 34.1 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (82.0 to 86.6 mV) by that row and the crossed-over pair by LVS. The filter's own planted fault, C_F2's trim unit dropped from the capacitor array, moves the model's corner to 546.7 to 546.8 kHz, and the model_corner row catches it. The supply power splits by branch as the datasheet's table gives (first stages 0.252 mW, second stages 0.346 mW, CMFB amplifiers 0.156 mW at tt).
 
 The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run of CI's run of commit 8a8a539, whose response figures this run repeats, remade by `python3 doc/plots/plot_response.py RUN_FOLDER` with the run's folder `build/signoff/atalf/spec/response/tt`, which needs matplotlib).
 
@@ -120,22 +124,8 @@ The datasheet (doc/datasheet.rst) gives these figures with their sources, the ti
 
 ## 6. Use
 
-`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz), and takes about four minutes. `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), draws the op-amp (`make layout`, which writes `build/layout/atalf_amp.gds`) and runs `signoff run` on each configuration in `signoff/`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner. `make model` compiles the real-number model (`model/atalf_filter.sv`) and its testbench with Icarus Verilog, and `make model-check`, which `make test` runs first, holds the model's corner to the design script's within 0.1%, once with ideal op-amps and once with a finite gain and settling error. `make linearity` and `make noise-spectrum` run the model's long records at the three corners outside CI, with parameter sets from the `model_corner` bench, and write `build/long/linearity.md` and `build/long/noise.md`. Each run leaves its figures in `build/signoff/CONFIG.sim.BENCH/spec/` (`table.md`, `values.csv`) and each run's deck and log beside them; `signoff run` leaves `build/signoff/CONFIG/report.json`. `make crossings` runs the block benches at eight corner crossings outside CI and writes `build/crossings/table.md`.
+`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz), and takes about four minutes. `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), draws the op-amp (`make layout`, which writes `build/layout/atalf_amp.gds`) and runs `signoff run` on each configuration in `signoff/`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner. `make model` compiles the real-number model (`model/atalf_filter.sv`) and its testbench with Icarus Verilog, and `make model-check`, which `make test` runs first, holds the model's corner to the design script's within 0.1%, once with ideal op-amps and once with a finite gain and settling error. `make linearity` and `make noise-spectrum` run the model's long records at the three corners outside CI, with parameter sets from the `model_corner` bench, and write `build/long/linearity.md` and `build/long/noise.md`. Each run leaves its figures in `build/signoff/CONFIG.sim.BENCH/spec/` (`table.md`, `values.csv`) and each run's deck and log beside them; `signoff run` leaves `build/signoff/CONFIG/report.json`. `make crossings` runs the block benches at eight corner crossings outside CI and writes `build/crossings/table.md`. `make cmfb-offset` runs the CMFB amplifier's offset over 300 seeds at tt outside CI, and `signoff sim sweeps/power.toml power --corner tt` splits the supply power by branch.
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit c1dcf6f took 1870 s (31 minutes) of wall time on eight cores, in a fresh clone beside a copy of the shared folder with an empty HOME, and 207 CPU-minutes, which misses the aims of 30 minutes and 150 CPU-minutes. Its benches of `signoff/atalf.toml` took, in minutes of each single-threaded run's wall time: cm 64.8 (33 runs with the 10 seeds at each corner), tone 29.9, model 17.7, cmratio 14.4, response 13.0, loop 12.2, settle 12.0, clkorder 7.1, model_corner 6.5, opamp_op 5.6, startup 4.4, noise 0.8 and cmfb_offset 0.2, and the planted fault's three reruns of model_corner, side by side, 140 s of wall time (design notes 28 and 32). The same benches ran about 20% longer than in CI's run of commit 8a8a539 (cm 52.0, tone 22.8), and that difference was not explained. On two cores it would need at least 104 minutes by its CPU time; it was not run there. It ended SIGNOFF OPEN for `signoff/atalf.toml` (25 of 28 rows met, the other three in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
-
-## 7. Files
-
-| folder | contents |
-|---|---|
-| circuits/ | the blocks, and the capacitor design script |
-| layout/ | the klayout.db script that draws atalf_amp |
-| model/ | the real-number SystemVerilog model, its self-checking testbench and the script that writes its check parameters |
-| benches/ | ngspice testbenches, one per figure group, and the whole-filter fixture |
-| measure/ | Python measurements that the benches call (sampling, spectrum, response, common mode, noise estimate) |
-| tests/ | measurement tests (`cases/` holds their input files, `faults/` the planted faults) |
-| signoff/ | the locked limits, the sign-off configurations of the filter and of the drawn op-amp, and the pending list |
-| sweeps/ | the corner crossings run by `make crossings` |
-| doc/ | datasheet, design review, design notes and plots |
+The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit 2314335 took 1192 s (19.9 minutes) of wall time on eight cores, in a fresh clone with an empty HOME, and 136.0 CPU-minutes, within the aims of 30 minutes and 150 CPU-minutes. By its CPU time it would need at least 68 minutes on two cores, which was not run. The benches of `signoff/atalf.toml` took, in minutes of each single-threaded run's wall time as the times of the files in its run folders give it: cm 35.2 (33 runs with the 10 seeds at each corner), tone 23.3, model 11.9, loop 11.7, cmratio 10.8, response 10.5, settle 6.2, model_corner 4.6, opamp_op 4.3, clkorder 3.7, startup 3.5, noise 0.7 and cmfb_offset 0.2, and the planted fault's three reruns of model_corner, side by side, 76 s of wall time (design notes 28, 32 and 41). It ended SIGNOFF OPEN for `signoff/atalf.toml` (28 of 32 rows met, the other four in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
