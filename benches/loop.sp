@@ -110,8 +110,9 @@ XL2N   h2vn  0 cap_cmim w=25.8u l=25.8u
 * -----------------------------------------------------------------------------
 * The switched levels are read 1 ns before phi1 (A1) and phi2 (A2) fall in the
 * last cycle. Crossover is the first frequency where the loop gain falls below
-* 1, found on a log grid of 50 points a decade and interpolated in dB. Phase margin is 180
-* degrees plus the phase there, wrapped into -180 to 180 degrees.
+* 1, found on a log grid of 50 points a decade and interpolated in dB. Phase
+* margin is 180 degrees plus the phase there, wrapped into -180 to 180
+* degrees.
 .control
 * The levels need a few tenths of a mV, which reltol 1e-3 gives (design note
 * 28); the loops are taken at the kit's 1e-4 again.

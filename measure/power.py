@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import tone
 from measure.model import filter_text, fixture_text, substitute
-from measure.netlist import logical_lines
+from measure.netlist import logical_lines, subcircuit
 from measure.noise import run_deck
 from measure.wave import MeasureError, main_guard, phase_ends, read_wrdata, report
 
@@ -146,25 +146,13 @@ def split_filter(body):
 
 
 def amp_parts(text):
-    """Instances of the schematic op-amp and CMFB inside atalf_amp: {model: (instance, nodes)}."""
-    lines = text.splitlines()
-    start, end = subcircuit_span(lines, "atalf_amp")
-    parts = {}
-    for line in logical_lines("\n".join(lines[start:end + 1]))[1:-1]:
-        name, nodes, model, _ = split_words(line)
-        if model in BRANCHES:
-            parts[model] = (name.lower(), nodes)
-    return parts
+    """Instances of the schematic op-amp and CMFB inside atalf_amp."""
+    _, body = subcircuit(text, "atalf_amp")
+    return {model: (name, nodes) for name, nodes, model, _ in body if model in BRANCHES}
 
 
 def is_schematic(text):
     return sorted(amp_parts(text)) == sorted(BRANCHES)
-
-
-def subcircuit_ports(text, cell):
-    lines = text.splitlines()
-    start, end = subcircuit_span(lines, cell)
-    return [word.lower() for word in logical_lines("\n".join(lines[start:end + 1]))[0].split()[2:]]
 
 
 def flat_branches(schematic):
@@ -178,7 +166,7 @@ def flat_branches(schematic):
         raise MeasureError("the schematic atalf_amp does not hold the op-amp and the CMFB")
     flat = {}
     for model, (instance, nodes) in parts.items():
-        ports = subcircuit_ports(schematic, model)
+        ports, _ = subcircuit(schematic, model)
         if len(ports) != len(nodes):
             raise MeasureError(f"atalf_amp.{instance}: {len(nodes)} nodes on {len(ports)} ports of {model}")
         outer = dict(zip(ports, nodes))
