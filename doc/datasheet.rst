@@ -598,7 +598,7 @@ there gives its best figure and its reason.
    * - C_c's charge
      - C_c's voltage moves by up to 144 mV a side to 10 ns after the edge against 10 mV, read while the drawn op-amp is still turning on (design note 37).
    * - DM loop crossover
-     - A1 crosses at 36.0 MHz at slow_cold against 45 MHz, with 74.8 degrees. Only more first-stage current raises it at the same noise (design notes 36 and 38).
+     - A1 crosses at 36.0 MHz at slow_cold against 45 MHz, with 77.5 degrees. Only more first-stage current raises it at the same noise (design notes 36 and 38).
    * - corner crossings
      - A1's pair keeps 37.0 mV of headroom at ff, 1.08 V and 85 C against 50 mV, and the CM ratio reaches 0.71 and 1.04 at two crossings (design note 43).
    * - model linearity

@@ -944,8 +944,8 @@ analysis as its differential signal. The extracted cell is not exactly
 symmetric (the X nodes carry 21.4 and 18.9 fF, the first-stage outputs
 103.9 and 105.9 fF), so part of that current reached the differential
 loop, which read 12 to 23% high in crossover at tt and a few degrees off
-in margin (commit 35a38af with the current set to zero in a copy: 36.2 /
-42.1 MHz against 41.1 / 51.7 MHz). Each injection now has its own AC
+in margin (commit 35a38af at tt with the current set to zero in a copy of
+the bench: 36.2 / 42.1 MHz against 41.1 / 51.7 MHz). Each injection now has its own AC
 analysis.
 
 R_z is rppd of the bias resistor's 1 um width, so it tracks 1/gm2 of the
@@ -959,6 +959,16 @@ crossover that R_z buys widens the closed-loop noise band without lowering
 the density, so the noise at fast_hot rose from 291.7 to 313.9 uV
 (extracted). Only more gm1 raises the crossover at the same noise, which
 the budget of note 36 prices.
+
+On the drawn cell at slow_cold, with the bench before its fix, 2.6, 3.3 and
+4.2 kOhm gave 34.6 / 41.2, 37.4 / 45.4 and 39.4 / 45.1 MHz with 55.0 /
+55.7, 58.0 / 58.4 and 57.1 / 57.8 degrees (A1 / A2), against 90 degrees on
+the schematic: the wiring of V1, from the cascode row to the drivers, the
+loads and R_z, puts the pole 1/(R_z C1) near the crossover. These three
+were the attempts on the crossover. With each injection in its own
+analysis, 3.3 kOhm gives 36.0 / 44.1 MHz with 77.5 / 74.8 degrees at
+slow_cold (CI's run of commit 2314335), so the margin row is met and the
+crossover row, missed by A1, stays in ``signoff/pending``.
 
 39. X at turn-on and the C_DC plate latch
 -----------------------------------------
