@@ -184,13 +184,17 @@ foreach pos 1 2
   print dc_gain_db first_db second_db
 
   * switch overdrive
-  let vov = vector(14)
+  * The vector is sized from the two lists: an index past its end crashes
+  * ngspice.
+  set pswitches = ( xopamp.xmtailsw xopamp.xmtailswearly xopamp.xmloadswp xopamp.xmloadswn xopamp.xmsrcswp xopamp.xmsrcswn xcmfb.xmlp )
+  set nswitches = ( xopamp.xmsinkswp xopamp.xmsinkswn xopamp.xmdrvswp xopamp.xmdrvswn xcmfb.xmjp xcmfb.xmjm xcmfb.xmjc )
+  let vov = vector($#pswitches + $#nswitches)
   let k = 0
-  foreach device xopamp.xmtailsw xopamp.xmtailswearly xopamp.xmloadswp xopamp.xmloadswn xopamp.xmsrcswp xopamp.xmsrcswn xcmfb.xmlp
+  foreach device $pswitches
     let vov[k] = @n.{$device}.nsg13_lv_pmos[vgt]
     let k = k + 1
   end
-  foreach device xopamp.xmsinkswp xopamp.xmsinkswn xopamp.xmdrvswp xopamp.xmdrvswn xcmfb.xmjp xcmfb.xmjm xcmfb.xmjc
+  foreach device $nswitches
     let vov[k] = @n.{$device}.nsg13_lv_nmos[vgt]
     let k = k + 1
   end
