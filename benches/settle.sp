@@ -73,6 +73,7 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 + v(xdut.xa2.xopamp_foldp) v(xdut.xa2.xopamp_foldn)
 + v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw)
 + v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
++ v(xdut.xa1.xopamp_onbearly) v(xdut.xa2.xopamp_onbearly)
 + v(phi1) v(phi2)
 
 * -----------------------------------------------------------------------------
@@ -83,10 +84,17 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 *
 * Settling is the last sample outside 0.1% of the final value, turn-on the
 * last one with the output CM more than 50 mV from VDD/2, both from the phi
-* edge. The X common mode is read where the delayed phase crosses VDD/2. The
-* tail source's squeeze at turn-on is its least source-drain voltage over the
-* first 10 ns, beside its end-of-phase value: the extracted netlist numbers
-* its devices, so their currents cannot be probed.
+* edge. The X common mode is read where the delayed phase crosses VDD/2, and
+* again where the op-amp starts: its first local drive (onbearly, the early
+* tail switch) crosses VDD/2 about 1.3 ns later at slow_cold. The pair counts
+* as conducting from the first sample at which its source-gate voltage (tail
+* less the X common mode) is within 50 mV of its final value, where a pair in
+* weak inversion carries a seventh to a quarter of its current over the
+* corners, and that time is read from the op-amp's start. The tail source's
+* squeeze at turn-on is its least
+* source-drain voltage over the first 10 ns, beside its end-of-phase value.
+* The extracted netlist numbers its devices, so their currents cannot be
+* probed.
 *
 * C_c's change is read on each side from the end of the position's previous
 * on phase to 10 ns after the edge, less that side's share of the
@@ -101,7 +109,7 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 .control
 tran 50p $&tend 0 1n
 wrdata settle.dat v(phi1) v(phi2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern) v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern) v(xdut.xa1.xopamp_firstp) v(xdut.xa1.xopamp_firstn) v(xdut.xa2.xopamp_firstp) v(xdut.xa2.xopamp_firstn) v(xdut.xa1.xopamp_foldp) v(xdut.xa1.xopamp_foldn) v(xdut.xa2.xopamp_foldp) v(xdut.xa2.xopamp_foldn) v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw) v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw)
+linearize v(xdut.o1p) v(xdut.o1n) v(xdut.x1p) v(xdut.x1n) v(xdut.p1d) v(xdut.o2p) v(xdut.o2n) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d) v(xdut.xa1.xopamp_millerp) v(xdut.xa1.xopamp_millern) v(xdut.xa2.xopamp_millerp) v(xdut.xa2.xopamp_millern) v(xdut.xa1.xopamp_firstp) v(xdut.xa1.xopamp_firstn) v(xdut.xa2.xopamp_firstp) v(xdut.xa2.xopamp_firstn) v(xdut.xa1.xopamp_foldp) v(xdut.xa1.xopamp_foldn) v(xdut.xa2.xopamp_foldp) v(xdut.xa2.xopamp_foldn) v(xdut.xa1.xopamp_tail) v(xdut.xa1.xopamp_tailsw) v(xdut.xa2.xopamp_tail) v(xdut.xa2.xopamp_tailsw) v(xdut.xa1.xopamp_onbearly) v(xdut.xa2.xopamp_onbearly)
 let dt    = time[1] - time[0]
 let index = vector(length(time))
 let half  = vdd/2
@@ -123,6 +131,8 @@ while position le 2
     let foldp   = v(xdut.xa1.xopamp_foldp)
     let foldn   = v(xdut.xa1.xopamp_foldn)
     let tail   = v(xdut.xa1.xopamp_tailsw) - v(xdut.xa1.xopamp_tail)
+    let tailnode = v(xdut.xa1.xopamp_tail)
+    let drive  = v(xdut.xa1.xopamp_onbearly)
   else
     let edge_t = tlong2
     let prev_t = tlong1 - 5e-9
@@ -138,6 +148,8 @@ while position le 2
     let foldp   = v(xdut.xa2.xopamp_foldp)
     let foldn   = v(xdut.xa2.xopamp_foldn)
     let tail   = v(xdut.xa2.xopamp_tailsw) - v(xdut.xa2.xopamp_tail)
+    let tailnode = v(xdut.xa2.xopamp_tail)
+    let drive  = v(xdut.xa2.xopamp_onbearly)
   end
   let start   = floor(edge_t/dt)
   let stop    = floor((edge_t + 247e-9)/dt)
@@ -156,6 +168,11 @@ while position le 2
   let x_cm_mv = 1e3*(xplus[$&cross] + xminus[$&cross])/2
   let tail_vsd_10ns_mv = 1e3*vecmin(tail*early + (1 - early)*vdd)
   let tail_vsd_end_mv  = 1e3*tail[$&stop]
+  let begin   = vecmax((drive gt half)*early*index) + 1
+  let x_start_mv = 1e3*(xplus[$&begin] + xminus[$&begin])/2
+  let pairvsg = tailnode - (xplus + xminus)/2
+  let pairon  = (pairvsg ge pairvsg[$&stop] - 0.05)*window
+  let pair_on_ns = 1e9*(time[vecmin(pairon*index + (1 - pairon)*length(time))] - time[$&begin])
   let after   = start + floor(10e-9/dt)
   let offwin  = (index ge prev)*(index le start)
   let outcm   = (plus + minus)/2
@@ -166,7 +183,7 @@ while position le 2
   let fold_rise_mv  = 1e3*max(vecmax(foldp*offwin) - foldp[$&prev], vecmax(foldn*offwin) - foldn[$&prev])
   let step_mv = 1e3*final
   let cm_sample_mv = 1e3*abs((plus[$&prev] + minus[$&prev])/2 - half)
-  print time_ns turnon_ns x_cm_mv tail_vsd_10ns_mv tail_vsd_end_mv cc_change_mv v1_off_max_mv fold_rise_mv step_mv cm_sample_mv
+  print time_ns turnon_ns x_cm_mv x_start_mv pair_on_ns tail_vsd_10ns_mv tail_vsd_end_mv cc_change_mv v1_off_max_mv fold_rise_mv step_mv cm_sample_mv
   let position = position + 1
 end
 .endc

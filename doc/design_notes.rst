@@ -1080,3 +1080,120 @@ channel, would hold the margin, and neither was tried. The CM ratio misses
 at slow_cold_bcs (0.71, A2 after the minus kick) and fast_hot_wcs (1.04, A1
 after the plus kick), where the three corners give 0.23 to 0.37. That was
 not analysed. Both stay open in ``signoff/pending``.
+
+44. Noise attempts against the budget
+-------------------------------------
+
+Three sizings from the levers of note 36 were run on commit e91b1ca, each
+in its own copy of the project. The noise figures are the noise bench's at
+85 C, and every other figure is from ``signoff sim signoff/atalf.toml
+BENCH --corner C``. The starting point is 295.0 / 279.1 / 313.9 uV at tt /
+slow_cold / fast_hot on the extracted op-amp, 312.2 uV at fast_hot on the
+schematic.
+
+The first attempt doubled the pair's length (64u/1u) to cut its 1/f part.
+The drawn cell was not redrawn, so the figure is the bench's schematic one.
+It gave 330.7 uV at fast_hot instead of 312.2 uV. The 1/f part fell only
+from 114.4 to 107.9 uV, and A1's sampled white noise rose from 254.4 to
+279.1 uV. An operating point of the noise deck at fast_hot shows the cause:
+the pair runs in moderate inversion (about 104 uA through 64u/0.5u), so
+halving W/L moves it further toward strong inversion, and its gm falls
+from 1.078 to 0.823 mS while its gate capacitance rises from 215 to
+496 fF. The sinks' share then rises, and n_f with it. A longer pair only
+pays with a wider one as well, at four times the gate area on X.
+
+The second attempt raised A1's level 1.5 times in the network. C_d went
+from 6 to 4 units, so C_F1 follows at 1.378 pF and C_F2 at 3.718 pF, with
+C_IN, C_FB and C_12 unchanged and the response unchanged (o1 peaks at 1.02
+of the output instead of 0.68). The op-amp and its drawn cell are those of
+commit e91b1ca. The results are listed below (extracted op-amp).
+
+=====================================  ===================  ===================  ===================
+ figure                                 tt                   slow_cold            fast_hot
+=====================================  ===================  ===================  ===================
+ noise (uV)                             236.4                224.1                251.2
+ kT/C, op-amps, 1/f (uV)                115.4, 206.3, 96.1   110.1, 195.2, 97.0   121.7, 219.7, 95.4
+ settle, A1 / A2 (ns)                   --                   44.95 / 32.8         28.0 / 24.1
+ X at the delayed phase, A1 / A2 (mV)   --                   200 / 440            266 / 534
+ DM crossover, A1 / A2 (MHz)            --                   31.8 / 48.7          --
+=====================================  ===================  ===================  ===================
+
+The power at tt fell from 0.992 to 0.984 mW (sweeps/power.toml). Noise is
+met at tt and slow_cold and misses by 1.2 uV at fast_hot, but A1 settles
+in 44.95 ns at slow_cold against 40, because A1's feedback factor falls
+from 0.487 to about 0.42 while its step grows 1.5 times. The settle
+waveforms show where the time goes. At 30, 50 and 70 ns after the edge
+A1's differential error is 1.48, 0.235 and 0.065 mV, while the output CM is
+still 66, 22 and 9 mV from its final level, and the same run at commit
+e91b1ca has 0.46, 0.10 and 0.027 mV against 62, 18 and 7 mV. The
+differential error therefore follows the CM loop's recovery after turn-on
+(about 20 ns), through the two sides' different second-stage gain, and
+grows with A1's swing and its slower differential loop. It stays until the
+turn-on keeps C_c's charge (note 37). With C_d at 5 units (k = 1.2, its
+C_DC as two units and a 9.1 um square) noise at fast_hot is 282.9 uV and A1
+settles in 41.05 ns at slow_cold, so neither row is met. Halving the CMFB's
+C_I with k = 1.5, to speed the CM loop, gave 45.65 / 37.75 ns at slow_cold,
+no better.
+
+The third attempt added a first stage a third larger to the network of the
+second (tail 20 units, pair 85.32 um, sinks 49.08 um, cascodes 40 um, loads
+and kick capacitor in proportion), drawn and extracted in its own copy.
+Noise at fast_hot rose to 255.4 uV. The 1/f part fell from 95.4 to
+84.8 uV, but A1's sampled white noise rose from 283.9 to 299.1 uV, because
+more gm1 at the same C_c widens the loop against the nulling zero. At
+slow_cold A2's output CM then stayed 113 mV from VDD/2 at its sampling
+instant and A1 settled in 43.95 ns, so the loads and the CMFB's range did
+not follow the scaling either. It also needs about 0.08 mW more at tt.
+
+The noise row therefore stays open. The best figure that keeps every met
+row is today's 313.9 uV at fast_hot. The network of the second attempt
+brings it within 1.2 uV of the row at 0.984 mW, and can be taken only once
+the CM recovery after turn-on is fast enough for A1's settle, which is the
+open turn-on row.
+
+45. Sink switches at the drains
+-------------------------------
+
+The sinks' cut sources rise to about vbnloc less VT while off, and their
+fall at turn-on pulls vbnloc down through the sinks' gate capacitance
+(note 37). A switch at each sink's drain instead of its source keeps the
+source and gate still, so the kick capacitor and its inverter were removed
+and the replica and reference switches moved to the drain side as well.
+Drawn and extracted in its own copy of commit e91b1ca, it made the turn-on
+worse. At slow_cold C_c's change rose from 136 / 144 to 150 / 156 mV
+(A1 / A2) and the folding node's rise while off from 130 / 151 to 206 /
+214 mV, and at fast_hot to 294 / 301 mV and 279 / 294 mV, with turn-on at
+25 to 29 ns. With its sink cut at the drain the folding node has nothing
+left to hold it, so it floats up further through the cascodes and takes
+that charge from V1. The source switch's own sink absorbed part of it. A
+network change at the same time (note 44) gave the same at slow_cold. The
+switches stay at the sources.
+
+46. X and the input pair at the op-amp's start
+----------------------------------------------
+
+The settle bench reads X where the delayed phase crosses VDD/2. The
+op-amp's first local device, the early tail switch, moves only when its
+drive (onbearly) crosses VDD/2, 1.26 ns later at slow_cold, and the rest
+of its switches 2.4 ns later. A rerun of the settle deck at slow_cold with
+A2's clock, latch, C_DC plate and tail nodes saved (commit e91b1ca)
+gives that sequence, timed from the start of phi2's edge. The raw phase p2
+crosses VDD/2 at 1.15 ns, the latch flips by 1.7 ns, and C_12's C_DC plate
+falls from 1.9 to 3.0 ns. Over that time X2 falls from 0.548 V to 0.375 V at the delayed phase (2.25 ns) and to
+0.256 V at the op-amp's start (3.52 ns). X is therefore read at the
+op-amp's start as well, and the own row turnon_x holds it to 350 mV at
+slow_cold. It reads 189 / 256 mV there (A1 / A2), and 276 / 361 mV at tt
+and 318 / 429 mV at fast_hot, where the higher supply leaves the pair more
+room.
+
+The pair counts as conducting once its source-gate voltage is within
+50 mV of its final value, read from the op-amp's start (own row
+turnon_pair, at most 3 ns). It takes 3.4 / 3.7 ns at slow_cold, 2.6 /
+2.8 ns at tt and 2.05 / 2.2 ns at fast_hot. At slow_cold the saved nodes
+show why. While off, the tail source's upper node (tailsw) sags to 0.75 V
+through the tail source into the grounded tail, so the source conducts
+only after the early switch has lifted tailsw back to 1.03 V, 0.5 ns after
+the start. The tail itself dips to -0.16 V over that time and then fills
+at the tail current, about 0.7 V in 2.3 ns. A tail source whose upper node
+stays at VDD while off would remove the first part, and it was not tried.
+The row stays open in ``signoff/pending``.
