@@ -1197,3 +1197,48 @@ the start. The tail itself dips to -0.16 V over that time and then fills
 at the tail current, about 0.7 V in 2.3 ns. A tail source whose upper node
 stays at VDD while off would remove the first part, and it was not tried.
 The row stays open in ``signoff/pending``.
+
+47. CMFB amplifier at low power, and the CM ratio at two crossings
+------------------------------------------------------------------
+
+The budget of note 36 counts on both CMFB amplifiers at about 48 uW
+instead of 0.154 mW. A five-transistor amplifier cannot drive cmc
+directly, because cmc sits at 0.72 to 0.93 V while a PMOS pair with its
+gates at ground has its tail at 0.44 to 0.48 V. A mirrored version at
+10 uA met the offset (1.87 mV) but moved too little charge at each turn-on
+(cm_ratio 7.97 / 2.56 at tt). The best version switches the tail with on:
+two tail units at 5/8 of the reference while on, a 1u/5u idle source, the
+loads and mirrors at 1.25 um, the pair and capacitors unchanged. It takes
+55.6 uW for both amplifiers at tt (sweeps/power.toml on the schematic,
+0.828 mW for the whole IP against 0.956 mW in the same run of commit
+e91b1ca), and its offset is 1.95 mV sigma over 300 seeds (``make
+cmfb-offset``). amp_cm reads 27.4 mV at tt against 20.6 mV.
+
+The benches that probe the cell's inner nets stop on the schematic view
+(``signoff/pending``, bench_schematic_names), so cmratio, settle and loop
+were run from copies of their decks whose only change is the net names.
+On the schematic the new amplifier gave CM ratios
+of 0.87 / 0.82, 0.48 / 0.52 and 0.79 / 0.76 at tt, slow_cold and fast_hot
+(A1 / A2) against 0.94 / 0.84, 1.27 / 1.41 and 0.88 / 0.79, and 3.46 /
+3.07 at fast_hot_wcs against 1.02 / 1.33. The peak CM overshoot from the
+third cycle after the plus kick rose from 17 to 18 mV to 25 to 29 mV at tt,
+fast_hot and fast_hot_wcs, and turn-on was 0.2 to 3.5 ns slower at every
+corner. Because A1's settle at slow_cold follows the CM recovery (note 44)
+and lies 2 ns inside its row, this amplifier was not drawn, and the
+0.1 mW it saves is not taken. Loads at 1.5 um raised the late overshoot to
+44 / 34 mV at fast_hot, loads at 1 um gave 2.47 mV of offset over 30 seeds,
+a kick capacitor onto cmc held at one corner only, and a C_I of 3 or 5 units
+raised the ratios.
+
+The same saved nodes (cmc, the output CM and sum) explain the CM ratio of
+0.71 at slow_cold_bcs and 1.04 at fast_hot_wcs on the extracted op-amp
+(note 43). The ratio is set by an overshoot two or three cycles after the
+kick, not by a slow first correction. At the sampling instant after the
+plus kick the output CM is still rising, by 1.2 mV/ns at fast_hot_wcs and
+3.6 mV/ns at slow_cold_bcs against under 0.2 mV/ns in a settled cycle,
+while cmc is already past its final level (0.940 against 0.919 V at
+fast_hot_wcs). The output CM lags cmc within the on phase through the
+control loads, so the plates hand the integrator the charge of a level that
+is still moving, and the next phase over-corrects. At slow_cold_bcs cmc
+must climb about 250 mV within one phase. These waveforms are from the
+schematic, where the ratio is higher than on the drawn cell at every corner.

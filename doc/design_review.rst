@@ -277,7 +277,7 @@ The landed design of commit 4553ef4 was reviewed from its CI run and its
 settle deck, rerun with V1, the folding node and C_c saved, and the revised
 plan once more by reading and hand calculation. The results below are from
 CI's ``signoff run`` of commit 2314335 with the extracted atalf_amp in both
-positions unless a row names another run. Design notes 36 to 43 hold the
+positions unless a row names another run. Design notes 36 to 47 hold the
 attempts.
 
 .. list-table::
@@ -294,10 +294,11 @@ attempts.
        loop (6 to 9 MHz) restored it, which set the settle row.
      - blocks settle, cm_ratio
      - Early tail, local delay cut to 7 kOhm, 50 fF kick on the sink gate
-       (design note 37). Four other candidates compared at slow_cold.
+       (design note 37). Four other candidates compared at slow_cold. Sink
+       switches at the drains were tried later and made it worse (note 45).
      - ``settle``: 31.2 / 31.6 ns at tt, 37.9 / 38.0 ns at slow_cold and 24.5 / 25.5 ns at fast_hot (A1 / A2), met against 40 ns; the budget's 34 ns is missed at slow_cold. Turn-on of 17.6 / 14.7, 27.5 / 23.4 and 8.5 / 8.8 ns (own row at most 8 ns) and
        C_c's change of 118 / 126, 136 / 144 and 61 / 77 mV (own row at most 10 mV) are missed and listed in
-       ``signoff/pending`` after three attempts.
+       ``signoff/pending`` after four attempts.
    * - R27
      - The differential loop was slow and under-damped at slow_cold.
      - blocks settle
@@ -311,10 +312,15 @@ attempts.
      - blocks noise
      - One written budget (design note 36). 250 uV is out of reach at
        1 mW with the present network and CMFB (1.20 mW with the tracked
-       zero, 0.94 mW only with A1's level raised and a 48 uW CMFB).
+       zero, 0.94 mW only with A1's level raised and a 48 uW CMFB). Three
+       sizings were run (note 44): a pair twice as long, A1's level raised
+       1.5 times in the network, and a first stage a third larger with it.
+       A CMFB amplifier at 55.6 uW was designed and not drawn (note 47).
      - ``noise``: 295.0, 279.1 and 313.9 uV rms at tt, slow_cold and fast_hot (op-amps 259.8, 245.2 and 277.2 uV, 114 to 116 uV of it 1/f, kT/C 133 to 147 uV) against 250 uV, pending with the budget's
        numbers. ``tone`` power at tt 0.992 mW (row 1.0 mW). The power
-       table by branch is in the datasheet.
+       table by branch is in the datasheet. A1's level raised 1.5 times
+       gave 236.4, 224.1 and 251.2 uV at 0.984 mW, but A1 then settles in
+       44.95 ns at slow_cold, so it is not taken.
    * - R29
      - A met own row (cm_ratio) had been moved into pending.
      - gate eased
@@ -360,9 +366,12 @@ attempts.
      - Early tail, so the pair conducts before the sinks. The C_DC plate
        latch runs on the raw phases, so X is near its turn-on level when
        the op-amp starts (note 39).
-     - ``settle`` at slow_cold: X 229 / 368 mV (A1 / A2) against a budget of 350 mV, which A2
-       misses. The tail source's least VSD over the first 10 ns is 377 /
-       346 mV against 490 / 484 mV at the end of the phase. X has no row.
+     - ``settle`` at slow_cold: X 229 / 368 mV (A1 / A2) where the delayed
+       phase crosses VDD/2 and 189 / 256 mV where the op-amp starts, 1.3 ns
+       later (own row turnon_x, at most 350 mV at slow_cold, met). The pair
+       comes within 50 mV of its final VSG 3.4 / 3.7 ns after the start at
+       slow_cold, 2.6 / 2.8 ns at tt and 2.05 / 2.2 ns at fast_hot (own row
+       turnon_pair, at most 3 ns, missed at slow_cold and pending, note 46).
 
 5. Corner crossings
 -------------------
@@ -376,7 +385,8 @@ slow_cold_high (ss, 1.32 V, -40 C, wcs), sf and fs (1.2 V, 27 C, typical
 passives), slow_cold_bcs (ss, 1.08 V, -40 C, bcs) and fast_hot_wcs (ff,
 1.32 V, 85 C, wcs). The table gives the worse of A1 and A2 and marks a miss
 with an asterisk. Turn-on, C_c's change, the DM crossover and the DM margin
-are the own rows of R26 and R27, and X at turn-on has no row.
+are the own rows of R26 and R27. X at turn-on is read where the delayed
+phase crosses VDD/2, which had no row when the sweep ran.
 
 .. table::
 
@@ -410,7 +420,9 @@ crossings. A1's input pair keeps 37.0 mV at fast_hot_low against 57.7 mV at
 fast_hot: the pair's well sits at VDD, so at 1.08 V its source-bulk bias
 falls from 0.77 to 0.57 V and its VSG by 41 mV, while the folding node falls
 only 14 mV (design note 43). The CM ratio reaches 0.71 at slow_cold_bcs and
-1.04 at fast_hot_wcs, which was not analysed. Both are listed in
+1.04 at fast_hot_wcs through an overshoot two or three cycles after the
+kick, because the output CM still lags cmc at the sampling instant (design
+note 47, from schematic waveforms). Both are listed in
 ``signoff/pending`` (crossing_headroom, crossing_cm_ratio) and not mended.
 The sweep of commit 1ee7409 on the schematic gave 33.9 mV for the same pair.
 
