@@ -116,6 +116,35 @@ def netlist_of(run_folder):
     raise MeasureError(f"{path} holds neither the extracted atalf_amp nor atalf_opamp")
 
 
+def run_reltol(run_folder):
+    """The reltol of a run's transient: the last one that its deck sets before tran.
+
+    The signoff header sets the configuration's reltol, and a bench's control
+    section may set its own after it.
+    """
+    path = os.path.join(run_folder, "run.sp")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no run.sp in {run_folder}")
+    with open(path) as handle:
+        text = handle.read()
+    transient = re.search(r"^\s*\.?tran\s", text, re.MULTILINE | re.IGNORECASE)
+    if not transient:
+        raise MeasureError(f"{path} runs no transient")
+    found = re.findall(r"\breltol\s*=\s*([0-9.eE+-]+)", text[:transient.start()], re.IGNORECASE)
+    if not found:
+        raise MeasureError(f"{path} sets no reltol")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{path}: reltol {found[-1]!r} is not a number")
+
+
+def tolerance_text(value):
+    """A tolerance as ngspice decks write it (1e-3)."""
+    exponent = math.floor(math.log10(value))
+    return f"{value / 10 ** exponent:.3g}e{exponent}"
+
+
 def run_temperature(run_folder):
     """The .temp line of the header that signoff wrote for a command bench's run."""
     path = os.path.join(run_folder, "header.spice")
@@ -368,12 +397,14 @@ def linearity_report(sources, gains, rows, transistors):
         "",
         "The parameter set and the transistor run of each corner are listed below.",
         "",
-        "| corner | model parameters | model gain at the tone (dB) | transistor tone run | netlist |",
-        "|---|---|---|---|---|",
+        "| corner | model parameters | model gain at the tone (dB) | transistor tone run | netlist "
+        "| reltol |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in gains:
         lines.append(f"| {corner} | {sources[corner][0]} | {20 * math.log10(gains[corner]):.4f} | "
-                     f"{sources[corner][1]} | {transistors[corner]['netlist']} |")
+                     f"{sources[corner][1]} | {transistors[corner]['netlist']} | "
+                     f"{tolerance_text(transistors[corner]['reltol'])} |")
     lines += ["", "## 2. THD and SFDR", ""]
     for number, corner in enumerate(gains, start=1):
         figures = transistors[corner]
@@ -382,7 +413,8 @@ def linearity_report(sources, gains, rows, transistors):
             "",
             f"The table gives the model's records at {corner}. The transistors' tone bench gave "
             f"{figures['thd_db']:.1f} dB THD at {figures['vout_pp_v']:.3f} Vpp output from 80 coherent "
-            "samples.",
+            f"samples (harmonics 2 to {tone.SAMPLES // 2 // tone.CYCLES}) at reltol "
+            f"{tolerance_text(figures['reltol'])}.",
             "",
             "| output (Vpp) | THD, noise on (dB) | THD, noise off (dB) | floor, noise on (dB) "
             "| SFDR, noise on (dB) | SFDR, noise off (dB) | H2 / H3, noise off (dBc) |",
@@ -497,6 +529,7 @@ def run_linearity(folder, parameter_files):
         tone_folder = os.path.join(folder, f"tone.{corner}", "spec", "tone", corner)
         _, figures = transistor_tone(tone_folder)
         figures["netlist"] = netlist_of(tone_folder)
+        figures["reltol"] = run_reltol(tone_folder)
         transistors[corner] = figures
         parameters = read_parameters(parameter_files[corner])
         sources[corner] = (parameter_files[corner], tone_folder)
@@ -514,8 +547,9 @@ def run_linearity(folder, parameter_files):
             if row["corner"] == corner:
                 print(f"{corner:<10s} {row['target_vpp']:.1f} Vpp noise {row['noise']:<3s} "
                       f"THD {row['thd_db']:7.1f} dB  SFDR {row['sfdr_db']:6.1f} dB")
-        print(f"{corner:<10s} transistors THD {transistors[corner]['thd_db']:.1f} dB at "
-              f"{transistors[corner]['vout_pp_v']:.3f} Vpp")
+        figures = transistors[corner]
+        print(f"{corner:<10s} transistors THD {figures['thd_db']:.1f} dB at {figures['vout_pp_v']:.3f} Vpp, "
+              f"reltol {tolerance_text(figures['reltol'])}")
     print(f"linearity: {os.path.join(folder, 'linearity.md')}")
 
 

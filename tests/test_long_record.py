@@ -212,6 +212,21 @@ def test_cells_name_the_op_amp(tmp_path):
         long_record.netlist_of(str(tmp_path))
 
 
+def test_reltol_is_the_last_set_before_the_transient(tmp_path):
+    with pytest.raises(MeasureError, match="no run.sp"):
+        long_record.run_reltol(str(tmp_path))
+    deck = ("ATALF tone\n.option seed=1 method=gear reltol=1e-4\n.control\noption numdgt=12\n"
+            "option reltol=1e-3\ntran 2n 15.28u\noption reltol=1e-6\n.endc\n.end\n")
+    (tmp_path / "run.sp").write_text(deck)
+    assert long_record.run_reltol(str(tmp_path)) == 1e-3
+    assert long_record.tolerance_text(long_record.run_reltol(str(tmp_path))) == "1e-3"
+    (tmp_path / "run.sp").write_text(deck.replace("option reltol=1e-3\n", ""))
+    assert long_record.run_reltol(str(tmp_path)) == 1e-4
+    (tmp_path / "run.sp").write_text("ATALF tone\n.control\ntran 2n 15.28u\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="sets no reltol"):
+        long_record.run_reltol(str(tmp_path))
+
+
 def test_run_temperature_comes_from_the_header(tmp_path):
     with pytest.raises(MeasureError, match="no header.spice"):
         long_record.run_temperature(str(tmp_path))

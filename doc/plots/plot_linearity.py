@@ -59,7 +59,7 @@ def dbc(record, cycles):
 # -----------------------------------------------------------------------------
 def linearity_plot(folder, rows, output):
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
-    netlists = set()
+    netlists, tolerances = set(), []
     for corner in corners_of(rows):
         colour = COLOURS[corner]
         for noise, style in (("off", "-"), ("on", "--")):
@@ -72,13 +72,16 @@ def linearity_plot(folder, rows, output):
         left.plot(figures["vout_pp_v"], figures["thd_db"], "s", color=colour, markersize=5,
                   markerfacecolor="none")
         netlists.add(long_record.netlist_of(tone_folder))
+        tolerance = long_record.tolerance_text(long_record.run_reltol(tone_folder))
+        if tolerance not in tolerances:
+            tolerances.append(tolerance)
 
     # legend
     handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in corners_of(rows)]
     handles += [Line2D([], [], color="0.3", linestyle="-", label="model, noise off"),
                 Line2D([], [], color="0.3", linestyle="--", label="model, noise on"),
                 Line2D([], [], color="0.3", marker="s", linestyle="none", markerfacecolor="none",
-                       label="transistors, 80 samples")]
+                       label=f"transistors, 80 samples, reltol {', '.join(tolerances)}")]
     figure.legend(handles=handles, loc="lower center", ncol=6, fontsize=6.5, frameon=False)
 
     left.set_title("THD, harmonics 2 to 5", fontsize=8)
@@ -105,6 +108,7 @@ def spectrum_plot(folder, rows, output):
     tone_folder = os.path.join(folder, "tone.tt", "spec", "tone", "tt")
     samples, figures = long_record.transistor_tone(tone_folder)
     netlist = long_record.netlist_of(tone_folder)
+    reltol = long_record.tolerance_text(long_record.run_reltol(tone_folder))
 
     rate = long_record.RATE
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=100, sharey=True)
@@ -114,7 +118,7 @@ def spectrum_plot(folder, rows, output):
     origin = long_record.parameter_origin(folder, {row["corner"]: row["parameters"] for row in rows})
     left.set_title(f"model, tt, 4096 samples, {2 * long_record.tone_bins(noisy, long_record.CYCLES)[0]:.2f} Vpp",
                    fontsize=8)
-    figure.suptitle(f"Model: {origin}. Transistors: tone run at tt", fontsize=7)
+    figure.suptitle(f"Model: {origin}. Transistors: tone run at tt, reltol {reltol}", fontsize=7)
     left.legend(fontsize=7, frameon=False, loc="upper right")
 
     frequency = np.arange(tone.SAMPLES // 2 + 1) * rate / tone.SAMPLES / 1e3
