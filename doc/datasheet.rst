@@ -399,12 +399,12 @@ schematics, and the model plots are the real-number model.
    * - THD and SFDR against output amplitude, model at three corners, with
        the transistors' 80-sample THD
      - doc/plots/linearity.png
-     - ``make linearity``, commit e49c91e, model (parameters from
-       model_corner) and extracted op-amp (tone)
+     - ``make linearity``, commit e91b1ca, model (parameters from
+       model_corner) and extracted op-amp (tone at reltol 1e-3)
    * - Output spectrum of the model's 4096-sample record and of the
        transistors' 80 samples at tt
      - doc/plots/spectrum.png
-     - ``make linearity``, commit e49c91e
+     - ``make linearity``, commit e91b1ca
    * - Output noise density of the model, 16 records a corner
      - doc/plots/noise_spectrum.png
      - ``make noise-spectrum``, commit e49c91e, model
@@ -521,8 +521,11 @@ corner's parameter set is ``params.txt`` in the run folder of
 Long records. ``make linearity`` drives the model with a coherent tone of 51
 periods in 4096 samples (99.6 kHz) at output amplitudes from 0.1 to 0.8 Vpp,
 and ``make noise-spectrum`` averages 16 seeded zero-input records of 16384
-samples a corner. The tables below come from those targets at commit
-e49c91e, with parameters from model_corner runs at the same commit.
+samples a corner. The THD table below comes from ``make linearity`` at
+commit e91b1ca, with parameters from model_corner runs at the same commit,
+and from the tone decks of that run repeated by ngspice outside CI at
+tighter tolerances. The noise table comes from ``make noise-spectrum`` at
+commit e49c91e.
 
 .. list-table:: THD at 0.5 Vpp differential output (dB)
    :header-rows: 1
@@ -530,26 +533,37 @@ e49c91e, with parameters from model_corner runs at the same commit.
    * - Corner
      - Model, noise off
      - Model, noise on
-     - Transistors, 80 samples at 0.53 Vpp
+     - Transistors, 80 samples at 0.53 Vpp, reltol 1e-3
+     - reltol 1e-4
+     - reltol 1e-5
    * - tt
-     - -110.1
-     - -76.1
-     - -97.8
+     - -110.5
+     - -75.4
+     - -86.2
+     - -103.7
+     - -105.6
    * - slow_cold
-     - -105.1
+     - -105.8
      - -77.4
-     - -73.3
+     - -85.6
+     - -99.9
+     - -105.9
    * - fast_hot
-     - -125.5
-     - -74.8
-     - -74.3
+     - -124.9
+     - -73.9
+     - -101.5
+     - -103.2
+     - -105.4
 
 With its noise on, the model's THD equals the noise floor in the harmonics'
 bins at every amplitude and corner, so the noise-off column is its
-distortion. That distortion comes from the op-amps' gain against output level
-alone, and it lies 12 dB (tt) to 51 dB (fast_hot) under the transistors'
-THD. The model therefore does not predict the filter's linearity (design
-note 34).
+distortion, which comes from the op-amps' gain against output level alone.
+The transistors' figures at reltol 1e-3, the tolerance of the tone bench,
+are set by a false second harmonic at tt and slow_cold. At reltol 1e-5 the
+third harmonic sets them, and the model lies within 0.1 dB of the
+transistors at slow_cold and 5 dB under them at tt. At fast_hot a third
+harmonic of about -106 dBc that does not move with the tolerance lies
+20 dB over the model's, and its cause is not known (design note 48).
 
 .. list-table:: Output noise from 1 to 500 kHz (uV rms)
    :header-rows: 1
@@ -602,4 +616,4 @@ there gives its best figure and its reason.
    * - corner crossings
      - A1's pair keeps 37.0 mV of headroom at ff, 1.08 V and 85 C against 50 mV, and the CM ratio reaches 0.71 and 1.04 at two crossings (design note 43).
    * - model linearity
-     - The model's THD lies under the transistors' at 0.5 Vpp, and the transistors' own figures at reltol 1e-3 are set partly by integration error (design notes 34 and 42).
+     - At reltol 1e-5 the transistors' THD at 0.5 Vpp is about -106 dB at every corner. The model meets it at slow_cold and lies 5 and 20 dB under it at tt and fast_hot, where a third harmonic of unknown cause remains (design note 48).

@@ -1242,3 +1242,29 @@ control loads, so the plates hand the integrator the charge of a level that
 is still moving, and the next phase over-corrects. At slow_cold_bcs cmc
 must climb about 250 mV within one phase. These waveforms are from the
 schematic, where the ratio is higher than on the drawn cell at every corner.
+
+48. Linearity after the revised turn-on
+---------------------------------------
+
+``make linearity`` was run again on commit e91b1ca. The model gives a THD
+of -110.5, -105.8 and -124.9 dB at 0.5 Vpp with its noise off at tt,
+slow_cold and fast_hot, and the tone bench, which runs at reltol 1e-3,
+gives -86.2, -85.6 and -101.5 dB. Its decks were run again by ngspice
+outside CI at reltol 1e-4 (-103.7, -99.9 and -103.2 dB) and 1e-5 (-105.6,
+-105.9 and -105.4 dB). At 1e-3 a false second harmonic near -88 dBc sets
+the THD at tt and slow_cold. At 1e-5 the third harmonic sets it, at -109.4,
+-108.1 and -106.1 dBc, which the model's lies within 1 to 2.3 dB of at tt
+and slow_cold.
+
+The settle deck at slow_cold was run with input steps of 0.28, 0.56 and
+0.84 V. The share of each op-amp's level still missing at the sampling
+instant changes by 1e-6 or less over the tone's swing (2.47e-4 for A1,
+1.97e-4 for A2, against 2.29e-4 and 1.90e-4 from model_corner). A
+level-dependent term fitted to it moved the model's THD at slow_cold to
+-104.5 or -114.5 dB, depending on the fit, away from the transistors'
+-105.9 dB, so the model takes no level term. At fast_hot the third harmonic
+stays at -107.2, -104.9 and -106.1 dBc over the three tolerances, 20 dB
+over the model's, so it is the circuit's. The settle shares there are near
+1e-5, which a run at reltol 1e-4 cannot resolve, and its cause was not
+found. The linearity report and both plots now name each transistor run's
+reltol.
