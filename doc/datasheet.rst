@@ -606,14 +606,18 @@ there gives its best figure and its reason.
    * - Item
      - State
    * - output noise
-     - The estimate is 295.0, 279.1 and 313.9 uV rms against 250. The written budget (design note 36) finds the row out of reach at 1 mW with the present network and CMFB: 1.20 mW with the tracked nulling zero, 0.94 mW only with A1's level raised and a 48 uW CMFB amplifier, which is not designed.
+     - The estimate is 295.0, 279.1 and 313.9 uV rms against 250. The written budget (design note 36) finds the row out of reach at 1 mW with the present network and CMFB: 1.20 mW with the tracked nulling zero, 0.94 mW only with A1's level raised and a 48 uW CMFB amplifier. Raising A1's level 1.5 times gave 236.4, 224.1 and 251.2 uV at 0.984 mW but slowed A1's settling to 44.95 ns at slow_cold, and a CMFB amplifier at 55.6 uW slowed the CM loop, so neither is taken (design notes 44 and 47).
    * - turn-on
-     - The output CM comes within 50 mV of VDD/2 27.5 ns after the edge at slow_cold against 8 ns. Three attempts are recorded in design note 37.
+     - The output CM comes within 50 mV of VDD/2 27.5 ns after the edge at slow_cold against 8 ns. Four attempts are recorded in design notes 37 and 45.
    * - C_c's charge
-     - C_c's voltage moves by up to 144 mV a side to 10 ns after the edge against 10 mV, read while the drawn op-amp is still turning on (design note 37).
+     - C_c's voltage moves by up to 144 mV a side to 10 ns after the edge against 10 mV, read while the drawn op-amp is still turning on (design notes 37 and 45).
+   * - input pair at turn-on
+     - The pair comes within 50 mV of its final VSG 3.7 ns after the op-amp's start at slow_cold against 3 ns, because the tail source's upper node sags while off (design note 46).
    * - DM loop crossover
      - A1 crosses at 36.0 MHz at slow_cold against 45 MHz, with 77.5 degrees. Only more first-stage current raises it at the same noise (design notes 36 and 38).
    * - corner crossings
-     - A1's pair keeps 37.0 mV of headroom at ff, 1.08 V and 85 C against 50 mV, and the CM ratio reaches 0.71 and 1.04 at two crossings (design note 43).
+     - A1's pair keeps 37.0 mV of headroom at ff, 1.08 V and 85 C against 50 mV, and the CM ratio reaches 0.71 and 1.04 at two crossings, through an overshoot a few cycles after the kick (design notes 43 and 47).
+   * - benches on the schematic
+     - cm, cmratio, settle, loop and opamp_op probe the drawn cell's inner nets by their extracted names, so they cannot run with ``--schematic``.
    * - model linearity
      - At reltol 1e-5 the transistors' THD at 0.5 Vpp is about -106 dB at every corner. The model meets it at slow_cold and lies 5 and 20 dB under it at tt and fast_hot, where a third harmonic of unknown cause remains (design note 48).
