@@ -128,14 +128,15 @@ testbenches apply.
 -----------------------------
 
 The table gives the filter's characteristics at the three corners. Every
-figure comes from CI's ``signoff run signoff/atalf.toml`` of commit 2314335,
+figure comes from CI's ``signoff run signoff/atalf.toml`` of commit c6499f5,
 run by ``.ci/run`` in a fresh clone. In every whole-filter bench both op-amp
 positions hold the extracted atalf_amp and the other blocks their
 schematics with estimated wire loads. The noise figure is an estimate: the
 kT/C of each switched capacitor folded into 0 to 4 MHz, plus each op-amp's
 ``.noise`` in its on-state loop, weighted by the filter response. The noise
-row and three of the settling budget's own bounds (turn-on, C_c's change
-and the DM crossover) miss their limits, and section 8 gives their reasons.
+row and four of the settling budget's own bounds (turn-on, C_c's change,
+the pair's conduction at the op-amp's start and the DM crossover) miss
+their limits, and section 8 gives their reasons.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -224,6 +225,18 @@ and the DM crossover) miss their limits, and section 8 gives their reasons.
      - 136 / 144
      - 61 / 77
      - extracted op-amp, missed
+   * - X common mode at the op-amp's start, A1 / A2 (mV)
+     - at most 350, slow_cold
+     -
+     - 189 / 256
+     -
+     - extracted op-amp
+   * - op-amp start to the pair within 50 mV of its final VSG, A1 / A2 (ns)
+     - at most 3
+     - 2.6 / 2.8
+     - 3.4 / 3.7
+     - 2.05 / 2.2
+     - extracted op-amp, missed at slow_cold
    * - DM loop crossover, A1 / A2 (MHz)
      - at least 45
      - 48.8 / 61.0

@@ -277,8 +277,9 @@ The landed design of commit 4553ef4 was reviewed from its CI run and its
 settle deck, rerun with V1, the folding node and C_c saved, and the revised
 plan once more by reading and hand calculation. The results below are from
 CI's ``signoff run`` of commit 2314335 with the extracted atalf_amp in both
-positions unless a row names another run. Design notes 36 to 47 hold the
-attempts.
+positions unless a row names another run. CI's run of commit c6499f5
+repeats every one of them and adds the own rows turnon_x and turnon_pair
+of R35. Design notes 36 to 47 hold the attempts.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +431,8 @@ The sweep of commit 1ee7409 on the schematic gave 33.9 mV for the same pair.
 -------
 
 The results of section 3 come from CI's ``signoff run`` of commit 8a8a539,
-and those of section 4 from that of commit 2314335 (``.ci/run`` in a fresh
-clone), with the extracted atalf_amp in both op-amp
+and those of section 4 from those of commits 2314335 and c6499f5 (``.ci/run``
+in a fresh clone), with the extracted atalf_amp in both op-amp
 positions and the other blocks from their schematics. Schematic figures,
 the results of sections 2 and 4, and the runs that the rows name were made
 by ``signoff sim signoff/atalf.toml BENCH --corner CORNER``, one bench at

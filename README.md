@@ -72,7 +72,7 @@ The op-amp is a PMOS-input folded cascode with an NMOS common-source second stag
 
 ## 5. Results
 
-The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit 2314335 (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response. Its 1/f part is 115.4, 116.5 and 114.4 uV of the op-amps' 259.8, 245.2 and 277.2 uV, with kT/C at 139.7, 133.2 and 147.3 uV.
+The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit c6499f5 (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response. Its 1/f part is 115.4, 116.5 and 114.4 uV of the op-amps' 259.8, 245.2 and 277.2 uV, with kT/C at 139.7, 133.2 and 147.3 uV.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The first table lists the specification's rows. Every figure is from CI's `signo
 | bias start-up, 0.1 and 100 us ramps (uA) | startup | at least 4 | 9.63 | 5.87 | 14.91 | met |
 | model corner against transistors (%) | model | at most 3 | 0.03 | 0.29 | 0.03 | met |
 
-The project's own rows come from the same run. Turn-on, C_c's change and the DM crossover are the settling budget's own bounds, and the THD figures at reltol 1e-3 are set partly by the simulator's integration error (design note 42).
+The project's own rows come from the same run. Turn-on, C_c's change, X and the input pair at the op-amp's start and the DM crossover are the settling budget's own bounds, and the THD figures at reltol 1e-3 are set partly by the simulator's integration error (design note 42).
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -100,6 +100,8 @@ The project's own rows come from the same run. Turn-on, C_c's change and the DM 
 | CM error at the last sampling instant (mV) | settle | at most 50 | 38.6 | 34.6 | 37.9 | met |
 | turn-on, A1 / A2 (ns) | settle | at most 8 | 17.6 / 14.7 | 27.5 / 23.4 | 8.5 / 8.8 | missed |
 | C_c's change to 10 ns after the edge, A1 / A2 (mV) | settle | at most 10 | 118 / 126 | 136 / 144 | 61 / 77 | missed |
+| X common mode at the op-amp's start, A1 / A2 (mV) | settle | at most 350, slow_cold |  | 189 / 256 |  | met |
+| op-amp start to the pair within 50 mV of its final VSG, A1 / A2 (ns) | settle | at most 3 | 2.6 / 2.8 | 3.4 / 3.7 | 2.05 / 2.2 | missed at slow_cold |
 | DM crossover, A1 / A2 (MHz) | loop | at least 45 | 48.8 / 61.0 | 36.0 / 44.1 | 64.4 / 81.2 | missed at slow_cold |
 | DM phase margin, own bound (deg) | loop | at least 65 | 76.8 | 74.8 | 77.4 | met |
 | THD tone output swing (Vpp) | tone | at least 0.5 | 0.529 | 0.530 | 0.529 | met |
@@ -116,7 +118,7 @@ The project's own rows come from the same run. Turn-on, C_c's change and the DM 
 
 The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (opamp_a1_uvrms against opamp_a1_schematic_uvrms, and the same for A2, as the noise bench printed them in the same run; design note 31). The CMFB offset row simulates the CMFB schematic alone.
 
-The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of the same commit, is the worst output CM error over the last ten of 20 sampling instants of both positions: 34.8, 31.3 and 34.1 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (82.0 to 86.6 mV) by that row and the crossed-over pair by LVS. The filter's own planted fault, C_F2's trim unit dropped from the capacitor array, moves the model's corner to 546.7 to 546.8 kHz, and the model_corner row catches it. The supply power splits by branch as the datasheet's table gives (first stages 0.252 mW, second stages 0.346 mW, CMFB amplifiers 0.156 mW at tt).
+The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of commit c6499f5, is the worst output CM error over the last ten of 20 sampling instants of both positions: 34.8, 31.3 and 34.1 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (82.0 to 86.6 mV) by that row and the crossed-over pair by LVS. The filter's own planted fault, C_F2's trim unit dropped from the capacitor array, moves the model's corner to 546.7 to 546.8 kHz, and the model_corner row catches it. The supply power splits by branch as the datasheet's table gives (first stages 0.252 mW, second stages 0.346 mW, CMFB amplifiers 0.156 mW at tt).
 
 The measured sampled response at tt lies on the ideal capacitor network's (doc/plots/response.png, from the tt response run of CI's run of commit 8a8a539, whose response figures this run repeats, remade by `python3 doc/plots/plot_response.py RUN_FOLDER` with the run's folder `build/signoff/atalf/spec/response/tt`, which needs matplotlib).
 
@@ -128,4 +130,4 @@ The datasheet (doc/datasheet.rst) gives these figures with their sources, the ti
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
-The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit 2314335 took 1192 s (19.9 minutes) of wall time on eight cores, in a fresh clone with an empty HOME, and 136.0 CPU-minutes, within the aims of 30 minutes and 150 CPU-minutes. By its CPU time it would need at least 68 minutes on two cores, which was not run. The benches of `signoff/atalf.toml` took, in minutes of each single-threaded run's wall time as the times of the files in its run folders give it: cm 35.2 (33 runs with the 10 seeds at each corner), tone 23.3, model 11.9, loop 11.7, cmratio 10.8, response 10.5, settle 6.2, model_corner 4.6, opamp_op 4.3, clkorder 3.7, startup 3.5, noise 0.7 and cmfb_offset 0.2, and the planted fault's three reruns of model_corner, side by side, 76 s of wall time (design notes 28, 32 and 41). It ended SIGNOFF OPEN for `signoff/atalf.toml` (28 of 32 rows met, the other four in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
+The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit c6499f5 took 1192 s (19.9 minutes) of wall time on eight cores, in a fresh clone with an empty HOME, and 135.1 CPU-minutes, within the aims of 30 minutes and 150 CPU-minutes. By its CPU time it would need at least 68 minutes on two cores, which was not run. In CI's run of commit 2314335, whose benches this run repeats with two more settle prints, the benches of `signoff/atalf.toml` took, in minutes of each single-threaded run's wall time as the times of the files in its run folders give it: cm 35.2 (33 runs with the 10 seeds at each corner), tone 23.3, model 11.9, loop 11.7, cmratio 10.8, response 10.5, settle 6.2, model_corner 4.6, opamp_op 4.3, clkorder 3.7, startup 3.5, noise 0.7 and cmfb_offset 0.2, and the planted fault's three reruns of model_corner, side by side, 76 s of wall time (design notes 28, 32 and 41). The run of commit c6499f5 ended SIGNOFF OPEN for `signoff/atalf.toml` (29 of 34 rows met, the other five in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
