@@ -1196,7 +1196,19 @@ only after the early switch has lifted tailsw back to 1.03 V, 0.5 ns after
 the start. The tail itself dips to -0.16 V over that time and then fills
 at the tail current, about 0.7 V in 2.3 ns. A tail source whose upper node
 stays at VDD while off would remove the first part, and it was not tried.
-The row stays open in ``signoff/pending``.
+
+A second attempt made the early switch three times wider (24u) with its
+driver doubled, drawn and extracted in its own copy of commit 61d89f3 (DRC
+and LVS passed). The pair then conducts after 3.05 / 3.3 ns at slow_cold,
+2.35 / 2.55 ns at tt and 1.8 / 1.95 ns at fast_hot, settle falls to 36.5 /
+36.95 ns at slow_cold and C_c's change to 125 / 134 mV. It was not taken,
+because A2's turn-on then reads 247 ns at tt and slow_cold. In the settle
+bench's stretched phase A2's output CM settles 49.0 and 47.7 mV under
+VDD/2 at tt and slow_cold in CI's run of commit c6499f5, and with the wider
+switch 55.6 and 56.8 mV, outside the turn-on band for the rest of the
+window. The turn-on figure of A2 therefore rests on a level 1 to 2 mV
+inside the band, which is the stretched phase's own CM error, not its
+turn-on. The row stays open in ``signoff/pending``.
 
 47. CMFB amplifier at low power, and the CM ratio at two crossings
 ------------------------------------------------------------------
