@@ -1208,7 +1208,16 @@ VDD/2 at tt and slow_cold in CI's run of commit c6499f5, and with the wider
 switch 55.6 and 56.8 mV, outside the turn-on band for the rest of the
 window. The turn-on figure of A2 therefore rests on a level 1 to 2 mV
 inside the band, which is the stretched phase's own CM error, not its
-turn-on. The row stays open in ``signoff/pending``.
+turn-on.
+
+A third attempt kept the early switch and added a 1u/5u source from vbp to
+tailsw (about 2 uA), so that tailsw stays nearer its on level while off.
+It gave 3.4 / 3.65 ns at slow_cold, 2.55 / 2.75 ns at tt and 2.0 /
+2.15 ns at fast_hot, with every other settle figure within 2 mV or 0.2 ns
+of commit c6499f5, so it was not taken either. The tail's fill at the
+tail current (about 2.3 ns at slow_cold) sets most of the time, and only
+more tail current or a smaller tail node would shorten it. The row stays
+open in ``signoff/pending``.
 
 47. CMFB amplifier at low power, and the CM ratio at two crossings
 ------------------------------------------------------------------
