@@ -625,7 +625,7 @@ there gives its best figure and its reason.
    * - C_c's charge
      - C_c's voltage moves by up to 144 mV a side to 10 ns after the edge against 10 mV, read while the drawn op-amp is still turning on (design notes 37 and 45).
    * - input pair at turn-on
-     - The pair comes within 50 mV of its final VSG 3.7 ns after the op-amp's start at slow_cold against 3 ns, because the tail source's upper node sags while off (design note 46).
+     - The pair comes within 50 mV of its final VSG 3.7 ns after the op-amp's start at slow_cold against 3 ns, mostly because the tail fills at the tail current for about 2.3 ns. Three attempts are recorded in design note 46.
    * - DM loop crossover
      - A1 crosses at 36.0 MHz at slow_cold against 45 MHz, with 77.5 degrees. Only more first-stage current raises it at the same noise (design notes 36 and 38).
    * - corner crossings

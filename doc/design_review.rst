@@ -372,7 +372,7 @@ of R35. Design notes 36 to 47 hold the attempts.
        later (own row turnon_x, at most 350 mV at slow_cold, met). The pair
        comes within 50 mV of its final VSG 3.4 / 3.7 ns after the start at
        slow_cold, 2.6 / 2.8 ns at tt and 2.05 / 2.2 ns at fast_hot (own row
-       turnon_pair, at most 3 ns, missed at slow_cold and pending, note 46).
+       turnon_pair, at most 3 ns, missed at slow_cold and pending after three attempts, note 46).
 
 5. Corner crossings
 -------------------
