@@ -91,10 +91,9 @@ XCvcm   vcm   0 cap_cmim w=25.8u l=25.8u
 * less the X common mode) is within 50 mV of its final value, where a pair in
 * weak inversion carries a seventh to a quarter of its current over the
 * corners, and that time is read from the op-amp's start. The tail source's
-* squeeze at turn-on is its least
-* source-drain voltage over the first 10 ns, beside its end-of-phase value.
-* The extracted netlist numbers its devices, so their currents cannot be
-* probed.
+* squeeze at turn-on is its least source-drain voltage over the first 10 ns,
+* beside its end-of-phase value. The extracted netlist numbers its devices,
+* so their currents cannot be probed.
 *
 * C_c's change is read on each side from the end of the position's previous
 * on phase to 10 ns after the edge, less that side's share of the
