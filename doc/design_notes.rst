@@ -1139,8 +1139,9 @@ The third attempt added a first stage a third larger to the network of the
 second (tail 20 units, pair 85.32 um, sinks 49.08 um, cascodes 40 um, loads
 and kick capacitor in proportion), drawn and extracted in its own copy.
 Noise at fast_hot rose to 255.4 uV. The 1/f part fell from 95.4 to
-84.8 uV, but A1's sampled white noise rose from 283.9 to 299.1 uV, because
-more gm1 at the same C_c widens the loop against the nulling zero. At
+84.8 uV, but A1's sampled white noise rose from 283.9 to 299.1 uV, as
+more gm1 at the same C_c widened the loop and its noise bandwidth, which
+was not analysed further. At
 slow_cold A2's output CM then stayed 113 mV from VDD/2 at its sampling
 instant and A1 settled in 43.95 ns, so the loads and the CMFB's range did
 not follow the scaling either. It also needs about 0.08 mW more at tt.
@@ -1179,8 +1180,9 @@ of its switches 2.4 ns later. A rerun of the settle deck at slow_cold with
 A2's clock, latch, C_DC plate and tail nodes saved (commit e91b1ca)
 gives that sequence, timed from the start of phi2's edge. The raw phase p2
 crosses VDD/2 at 1.15 ns, the latch flips by 1.7 ns, and C_12's C_DC plate
-falls from 1.9 to 3.0 ns. Over that time X2 falls from 0.548 V to 0.375 V at the delayed phase (2.25 ns) and to
-0.256 V at the op-amp's start (3.52 ns). X is therefore read at the
+falls from 1.9 to 3.0 ns. Over that time X2 falls from 0.548 V to 0.375 V
+at the delayed phase (2.25 ns) and to 0.256 V at the op-amp's start
+(3.52 ns). X is therefore read at the
 op-amp's start as well, and the own row turnon_x holds it to 350 mV at
 slow_cold. It reads 189 / 256 mV there (A1 / A2), and 276 / 361 mV at tt
 and 318 / 429 mV at fast_hot, where the higher supply leaves the pair more
@@ -1210,11 +1212,12 @@ window. The turn-on figure of A2 therefore rests on a level 1 to 2 mV
 inside the band, which is the stretched phase's own CM error, not its
 turn-on.
 
-A third attempt kept the early switch and added a 1u/5u source from vbp to
-tailsw (about 2 uA), so that tailsw stays nearer its on level while off.
+A third attempt kept the early switch and added a 1u/5u PMOS source on vbp
+that feeds tailsw with about 2 uA, so that tailsw stays nearer its on
+level while off.
 It gave 3.4 / 3.65 ns at slow_cold, 2.55 / 2.75 ns at tt and 2.0 /
-2.15 ns at fast_hot, with every other settle figure within 2 mV or 0.2 ns
-of commit c6499f5, so it was not taken either. The tail's fill at the
+2.15 ns at fast_hot, with every other settle figure within 2.5 mV or
+0.25 ns of commit c6499f5, so it was not taken either. The tail's fill at the
 tail current (about 2.3 ns at slow_cold) sets most of the time, and only
 more tail current or a smaller tail node would shorten it. The row stays
 open in ``signoff/pending``.
@@ -1233,15 +1236,16 @@ loads and mirrors at 1.25 um, the pair and capacitors unchanged. It takes
 55.6 uW for both amplifiers at tt (sweeps/power.toml on the schematic,
 0.828 mW for the whole IP against 0.956 mW in the same run of commit
 e91b1ca), and its offset is 1.95 mV sigma over 300 seeds (``make
-cmfb-offset``). amp_cm reads 27.4 mV at tt against 20.6 mV.
+cmfb-offset``). amp_cm reads 27.4 mV at tt against 20.6 mV, both on the
+schematic.
 
 The benches that probe the cell's inner nets stop on the schematic view
 (``signoff/pending``, bench_schematic_names), so cmratio, settle and loop
 were run from copies of their decks whose only change is the net names.
-On the schematic the new amplifier gave CM ratios
-of 0.87 / 0.82, 0.48 / 0.52 and 0.79 / 0.76 at tt, slow_cold and fast_hot
-(A1 / A2) against 0.94 / 0.84, 1.27 / 1.41 and 0.88 / 0.79, and 3.46 /
-3.07 at fast_hot_wcs against 1.02 / 1.33. The peak CM overshoot from the
+On the schematic the new amplifier gave CM ratios of 0.87 / 0.82, 0.48 /
+0.52 and 0.79 / 0.76 at tt, slow_cold and fast_hot (A1 / A2) against
+0.94 / 0.84, 1.27 / 1.41 and 0.88 / 0.79, and 3.46 / 3.07 at fast_hot_wcs
+against 1.02 / 1.33. The peak CM overshoot from the
 third cycle after the plus kick rose from 17 to 18 mV to 25 to 29 mV at tt,
 fast_hot and fast_hot_wcs, and turn-on was 0.2 to 3.5 ns slower at every
 corner. Because A1's settle at slow_cold follows the CM recovery (note 44)
@@ -1274,8 +1278,8 @@ gives -86.2, -85.6 and -101.5 dB. Its decks were run again by ngspice
 outside CI at reltol 1e-4 (-103.7, -99.9 and -103.2 dB) and 1e-5 (-105.6,
 -105.9 and -105.4 dB). At 1e-3 a false second harmonic near -88 dBc sets
 the THD at tt and slow_cold. At 1e-5 the third harmonic sets it, at -109.4,
--108.1 and -106.1 dBc, which the model's lies within 1 to 2.3 dB of at tt
-and slow_cold.
+-108.1 and -106.1 dBc, and the model's third harmonic lies within 1 to
+2.3 dB of these at tt and slow_cold.
 
 The settle deck at slow_cold was run with input steps of 0.28, 0.56 and
 0.84 V. The share of each op-amp's level still missing at the sampling
