@@ -1144,8 +1144,8 @@ more gm1 at the same C_c widened the loop and its noise bandwidth, which
 was not analysed further. At
 slow_cold A2's output CM then stayed 113 mV from VDD/2 at its sampling
 instant and A1 settled in 43.95 ns, so the loads and the CMFB's range did
-not follow the scaling either. Its DM loop crossed at 43.2 / 62.8 MHz at
-slow_cold, against 31.8 / 48.7 MHz for the network alone, with the CM
+not follow the scaling either. Its DM loops crossed at 43.2 and 62.8 MHz
+at slow_cold, against 31.8 and 48.7 MHz for the network alone, with the CM
 margin down to 48.3 degrees. It also needs about 0.08 mW more at tt.
 
 The noise row therefore stays open. The best figure that keeps every met
