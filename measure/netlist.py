@@ -33,6 +33,14 @@ def logical_lines(text):
     return lines
 
 
+def instance_words(line):
+    """An instance line as written name, lower-case nodes and model, and its key=value words."""
+    words = line.split()
+    plain = [word.lower() for word in words[1:] if "=" not in word]
+    params = [word for word in words[1:] if "=" in word]
+    return words[0], plain[:-1], plain[-1], params
+
+
 def subcircuit(text, name):
     """Instances of one subcircuit: (instance, nodes, model, parameters)."""
     body = None
@@ -45,19 +53,11 @@ def subcircuit(text, name):
         if body is not None and words[0].lower().startswith(".ends"):
             return ports, body
         if body is not None and words[0][0].lower() == "x":
-            params = {}
-            plain = []
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    params[key.lower()] = value
-                else:
-                    plain.append(word.lower())
-            model = plain[-1]
-            nodes = plain[:-1]
+            instance, nodes, model, assignments = instance_words(line)
+            params = {key.lower(): value for key, value in (word.split("=", 1) for word in assignments)}
             if model in PINS and len(nodes) != PINS[model]:
-                raise MeasureError(f"{words[0]}: {len(nodes)} pins on {model}")
-            body.append((words[0].lower(), nodes, model, params))
+                raise MeasureError(f"{instance}: {len(nodes)} pins on {model}")
+            body.append((instance.lower(), nodes, model, params))
     raise MeasureError(f"no subcircuit {name} in the netlist")
 
 

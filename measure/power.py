@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import tone
 from measure.model import filter_text, fixture_text, substitute
-from measure.netlist import logical_lines, subcircuit
+from measure.netlist import instance_words, logical_lines, subcircuit
 from measure.noise import run_deck
 from measure.wave import MeasureError, main_guard, phase_ends, read_wrdata, report
 
@@ -74,13 +74,6 @@ def subcircuit_span(lines, cell):
     return spans[0]
 
 
-def split_words(line):
-    words = line.split()
-    plain = [word for word in words[1:] if "=" not in word]
-    params = [word for word in words[1:] if "=" in word]
-    return words[0], [word.lower() for word in plain[:-1]], plain[-1].lower(), params
-
-
 def split_supply(text, cell, branches):
     """cell with the vdd end of every channel moved to a sensed supply of its branch.
 
@@ -96,7 +89,7 @@ def split_supply(text, cell, branches):
         rewritten = [body[0]]
         sensed = []
         for line in body[1:-1]:
-            name, nodes, model, params = split_words(line)
+            name, nodes, model, params = instance_words(line)
             # a dummy with both ends on vdd carries no channel current
             if name[0].lower() == "x" and model in MOS and [nodes[0], nodes[2]].count("vdd") == 1:
                 end_index = 0 if nodes[0] == "vdd" else 2
@@ -128,7 +121,7 @@ def split_filter(body):
     blocks = {}
     rewritten = [logical[0]]
     for line in logical[1:-1]:
-        name, nodes, model, params = split_words(line)
+        name, nodes, model, params = instance_words(line)
         if name[0].lower() == "x" and model in BLOCKS:
             if nodes.count("vdd") != 1:
                 raise MeasureError(f"atalf_filter.{name}: {nodes.count('vdd')} vdd pins")
