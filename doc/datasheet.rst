@@ -115,7 +115,9 @@ testbenches apply.
    * - temperature
      - -40 to 85 C
    * - clock
-     - 8 MHz, each phase 59.5 ns high, 1 ns edges through 100 ohm, 3 ns non-overlap
+     - 8 MHz, each phase 58.5 ns high at half supply (59.5 ns between the feet
+       of its 1 ns edges), 4 ns apart at half supply (3 ns between the feet),
+       through 100 ohm
    * - input
      - see section 5, through 500 ohm, common mode at vcm
    * - load on each output
@@ -123,6 +125,9 @@ testbenches apply.
    * - corners
      - tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs resistors and
        capacitors), fast_hot (ff, 1.32 V, 85 C, bcs resistors and capacitors)
+
+Phases 59.5 ns high and 3 ns apart at half supply fail the power row at tt
+and move the output common mode past its limit with mismatch.
 
 4. Electrical characteristics
 -----------------------------
@@ -378,7 +383,8 @@ rises to VDD with a 2 ns edge through 500 ohm and settles early in phase 1.
 The filter takes its sample when the raw phase-2 switches to ground open,
 just after phi2 falls. Between 1 ns before phi2 falls and that instant the
 input moves by at most 5.3e-5% of a step. The output is read 1 ns before phi2
-falls, where the next stage of the same kind samples it.
+falls. A next stage of the same kind samples it just after phi2 falls, when
+A2's output common mode lies further from VDD/2.
 
 6. Typical curves
 -----------------

@@ -50,11 +50,13 @@ The figures in section 5 hold under the conditions below, which every bench appl
 |---|---|
 | supply | 1.08 to 1.32 V, 1.2 V typical |
 | temperature | -40 to 85 C |
-| clock | 8 MHz, each phase 59.5 ns high with 1 ns edges through 100 ohm, 3 ns non-overlap |
+| clock | 8 MHz, each phase 58.5 ns high at half supply (59.5 ns between the feet of its 1 ns edges), 4 ns apart at half supply (3 ns between the feet), through 100 ohm |
 | input | valid from the start of phase 2 until 2 ns after phi2 falls, then a 2 ns edge to VDD through 500 ohm |
 | input common mode | vcm |
 | load on each output | 1 pF (the next stage's C_IN) and the vcm neighbours |
 | corners | tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 85 C, bcs passives) |
+
+Phases 59.5 ns high and 3 ns apart at half supply fail the power row at tt and move the output common mode past its limit with mismatch.
 
 ## 4. Status of the blocks
 
