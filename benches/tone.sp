@@ -13,7 +13,7 @@ ATALF tone: 100 kHz return-to-zero tone through the whole filter
 
 Vsignal signal 0 SIN(0 {swing / 2} {ftone})
 
-.save v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(vdd) i(vdd)
+.save v(phi1) v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(vdd) i(vdd)
 
 .control
 set wr_singlescale
@@ -23,7 +23,7 @@ option numdgt=12
 * a false third harmonic at -83 dB (design note 28)
 option reltol=1e-3
 tran 2n 15.28u
-wrdata wave.dat v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(vdd) i(vdd)
+wrdata wave.dat v(phi1) v(phi2) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.o1p) v(xdut.o1n) v(vdd) i(vdd)
 .endc
 
 .end

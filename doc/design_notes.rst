@@ -1295,3 +1295,35 @@ over the model's, so it is the circuit's. The settle shares there are near
 1e-5, which a run at reltol 1e-4 cannot resolve, and its cause was not
 found. The linearity report and both plots now name each transistor run's
 reltol.
+
+49. Output common mode with the signal and mismatch
+---------------------------------------------------
+
+The cm bench reads the output CM with the input at vcm, and its ten
+mismatch seeds run at tt, slow_cold and fast_hot. With a signal and
+mismatch A2's output CM left the 50 mV band at the low supply and high
+temperature. A run of the whole filter with the THD row's 100 kHz tone
+from the eighth period, read over the 80 samples after 16 periods of the
+tone, gave 52.9 mV for seed 5 of ten at ss, 1.08 V, 85 C with wcs passives,
+and 52.7 mV for the worst seed at tt, 1.08 V, 85 C (``signoff sim`` of a
+scratch bench on commit 91d87c7, extracted op-amp). A2's CM always lay
+under VDD/2, and A1's within 30.1 mV.
+
+A2's CM follows its differential output. A straight line fitted to the
+samples of seed 5 at ss, 1.08 V, 85 C gives -21.5 mV/V, from about 0.27 V
+of output to -0.27 V, so the 0.5 Vpp tone adds 5.7 mV at the positive crest.
+The same seed with a 200 kHz tone lies on the same line within 0.3 mV once
+settled, so the error follows the output level, not its rate: every phase
+starts from VDD. The residual from the line is 1.7 mV 16 periods after the
+supply ramp starts, 1.0 mV at 20 and 0.5 mV at 30, as the bias settles.
+
+The cmtone bench therefore drives a 0.5 Vpp tone of 32 samples a period
+(250 kHz, 0.26 dB down), started 2.5 periods in, so that both extremes of A1
+and of A2 lie inside the 29 samples from period 20 on. The 100 kHz tone
+would need 60 samples after period 20 for the same, at 1.6 times the CPU
+time. The bench fails when an extreme lies at the record's end or the
+output swings less than 0.5 Vpp. Its own row, cm_tone, takes ten seeds at
+tt and ss, both at 1.08 V and 85 C. On commit 91d87c7 it reads 39.0 to
+52.8 mV at tt and 38.7 to 53.0 mV at ss (A2, seed 5 the worst at both),
+with A1 at 15.0 to 31.8 mV. The tone bench now also reads both op-amps' CM
+over its 80 samples (own row cm_signal).

@@ -6,13 +6,22 @@ import os
 
 import numpy as np
 
+from measure.cm import worst_signed
+from measure.cmtone import levels
 from measure.wave import (MeasureError, differential, main_guard, phase_ends, read_wrdata,
                           report, run_dir, sample)
 
-COLUMNS = ["time", "v(phi2)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(vdd)", "i(vdd)"]
+COLUMNS = ["time", "v(phi1)", "v(phi2)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)",
+           "v(xdut.o1p)", "v(xdut.o1n)", "v(vdd)", "i(vdd)"]
 SETTLING = 40
 SAMPLES = 80
 CYCLES = 1
+
+# each op-amp's output CM over the same 80 samples
+CM_POSITIONS = [
+    ("a1", "v(phi1)", "v(xdut.o1p)", "v(xdut.o1n)"),
+    ("a2", "v(phi2)", "v(voutp)", "v(voutn)"),
+]
 
 
 # -----------------------------------------------------------------------------
@@ -64,11 +73,26 @@ def average_power(time, voltage, current, start, stop):
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-def measure(columns):
-    instants = phase_ends(columns, "v(phi2)")
+def record_instants(columns, clock):
+    instants = phase_ends(columns, clock)
     if instants.size < SETTLING + SAMPLES:
-        raise MeasureError(f"{instants.size} phase-2 ends, {SETTLING + SAMPLES} needed")
-    instants = instants[SETTLING:SETTLING + SAMPLES]
+        raise MeasureError(f"{instants.size} ends of {clock}, {SETTLING + SAMPLES} needed")
+    return instants[SETTLING:SETTLING + SAMPLES]
+
+
+def cm_figures(columns):
+    figures = []
+    errors = []
+    for name, clock, plus, minus in CM_POSITIONS:
+        _, signed = levels(columns, record_instants(columns, clock), plus, minus)
+        errors.append(float(np.max(np.abs(signed))))
+        figures.append((f"cm_err_{name}_mv", errors[-1]))
+        figures.append((f"cm_err_signed_{name}_mv", worst_signed(signed)))
+    return figures + [("cm_err_mv", error) for error in errors]
+
+
+def measure(columns):
+    instants = record_instants(columns, "v(phi2)")
     period = np.median(np.diff(instants))
     time = columns["time"]
     inputs = sample(time, differential(columns, "v(vinp)", "v(vinn)"), instants)
@@ -80,7 +104,7 @@ def measure(columns):
         ("gain_db", gain_db(inputs, outputs)),
         ("power_mw", power * 1e3),
         ("vout_pp_v", 2 * 2 * spectrum(outputs, CYCLES)[0]),
-    ]
+    ] + cm_figures(columns)
 
 
 def main():

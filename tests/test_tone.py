@@ -45,20 +45,27 @@ def test_power_of_a_known_source():
         average_power(time, voltage, current, 0.0, 2e-6)
 
 
-def tone_waves(amplitude=0.25, second=0.002, periods=SETTLING + SAMPLES + 2):
+def tone_waves(amplitude=0.25, second=0.002, periods=SETTLING + SAMPLES + 2, cm1=0.0, cm2=0.0,
+               slope2=0.0):
+    """The output's CM is cm2 plus slope2 times its differential level (V); A1's is cm1."""
     grid = synth.grid(periods)
     index = np.arange(periods)
     inputs = amplitude * np.sin(2 * np.pi * index / SAMPLES)
     outputs = amplitude * np.sin(2 * np.pi * (index - 1) / SAMPLES)
     outputs = outputs + second * amplitude * np.cos(4 * np.pi * (index - 1) / SAMPLES)
+    first = 0.4 * amplitude * np.cos(2 * np.pi * (index - 1) / SAMPLES)
     common = 0.6
+    output_common = common + cm2 + slope2 * outputs
     return {
         "time": grid,
+        "v(phi1)": synth.resample(synth.clock(periods, synth.PHASE1), grid),
         "v(phi2)": synth.resample(synth.clock(periods, synth.PHASE2), grid),
         "v(vinp)": synth.resample(synth.rtz(common + inputs / 2, synth.VALID2), grid),
         "v(vinn)": synth.resample(synth.rtz(common - inputs / 2, synth.VALID2), grid),
-        "v(voutp)": synth.resample(synth.rtz(common + outputs / 2, synth.VALID2), grid),
-        "v(voutn)": synth.resample(synth.rtz(common - outputs / 2, synth.VALID2), grid),
+        "v(voutp)": synth.resample(synth.rtz(output_common + outputs / 2, synth.VALID2), grid),
+        "v(voutn)": synth.resample(synth.rtz(output_common - outputs / 2, synth.VALID2), grid),
+        "v(xdut.o1p)": synth.resample(synth.rtz(common + cm1 + first / 2, synth.VALID1), grid),
+        "v(xdut.o1n)": synth.resample(synth.rtz(common + cm1 - first / 2, synth.VALID1), grid),
         "v(vdd)": np.full_like(grid, 1.2),
         "i(vdd)": np.full_like(grid, -500e-6),
     }
@@ -85,3 +92,18 @@ def test_swing_is_the_output_peak_to_peak():
     result = dict(measure(columns))
     assert result["vout_pp_v"] == pytest.approx(0.265, rel=1e-3)
     assert result["gain_db"] == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_common_mode_of_each_op_amp():
+    result = measure(tone_waves(cm1=0.011, cm2=-0.034))
+    figures = dict(result)
+    assert figures["cm_err_a1_mv"] == pytest.approx(11.0, abs=1e-6)
+    assert figures["cm_err_signed_a2_mv"] == pytest.approx(-34.0, abs=1e-6)
+    assert sorted(value for name, value in result if name == "cm_err_mv") == pytest.approx([11.0, 34.0])
+
+
+@pytest.mark.parametrize("slope", [0.02, -0.02])
+def test_common_mode_worst_at_either_extreme(slope):
+    # 20 mV/V of a 0.25 V peak: 5 mV more at one extreme of the 80 samples
+    figures = dict(measure(tone_waves(cm2=-0.030, slope2=slope)))
+    assert figures["cm_err_a2_mv"] == pytest.approx(35.0, abs=0.01)
