@@ -10,7 +10,7 @@ CORNER   ?= tt
 LAYOUT_GDS := build/layout/atalf_amp.gds
 
 .PHONY: all response caps check-caps model model-check layout layout-plot pytest test signoff bench \
-        crossings linearity noise-spectrum cmfb-offset clean
+        crossings cm-crossings linearity noise-spectrum cmfb-offset clean
 
 # -----------------------------------------------------------------------------
 # Typical response
@@ -112,6 +112,13 @@ build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice) $(LAYOUT_GDS)
 	    echo >> $@.part; \
 	done
 	@mv $@.part $@
+
+# The output CM with the THD tone at the crossings of supply and temperature
+# with tt, ss and ff (outside CI); CI's cm_tone row takes ten seeds at two
+# of them.
+cm-crossings: $(LAYOUT_GDS)
+	$(SIGNOFF) sim $(CONFIG) cmtone --corner tt,slow_cold,fast_hot --at vdd=1.08,1.32 --at temp=-40,85 \
+	    --samples 0 -j 2 --out build/cm_crossings
 
 # -----------------------------------------------------------------------------
 # Long model records against the transistors (outside CI)
