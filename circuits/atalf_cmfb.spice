@@ -11,51 +11,24 @@
 XCP   platep  outp  cap_cmim w=10u l=10u   $ 150 fF units, C_P = C_M = C_CM for VDD/2
 XCM   platem  outn  cap_cmim w=10u l=10u
 XCCM  platecm cmplate cap_cmim w=10u l=10u
-* C_F against C_I sets cmc's kick at turn-on, when the outputs fall from VDD.
-XCFP  sum   outp  cap_cmim w=3.56u l=3.56u $ 19 fF, small so cmc stays near its on value while off
-XCFN  sum   outn  cap_cmim w=3.56u l=3.56u
-* C_P + C_M against C_I sets the correction of each on phase. With the
-* plates' reference taken from the resting outputs, 600 fF left the output
-* CM ringing for four cycles after a cmc kick at ff, 1.32 V, 85 C, while
-* 540 fF over-corrected a kick at slow_cold; 570 fF lies between.
-XCI1  sum   cmc   cap_cmim w=9.75u l=9.75u $ C_I as four 143 fF units, loop gain and turn-on kick
-XCI2  sum   cmc   cap_cmim w=9.75u l=9.75u
-XCI3  sum   cmc   cap_cmim w=9.75u l=9.75u
-XCI4  sum   cmc   cap_cmim w=9.75u l=9.75u
+XCFP  sum   outp  cap_cmim w=3.65u l=3.65u $ 20 fF, small so cmc stays near its on value while off
+XCFN  sum   outn  cap_cmim w=3.65u l=3.65u
+XCI1  sum   cmc   cap_cmim w=10u l=10u   $ C_I as four units, loop gain and turn-on kick
+XCI2  sum   cmc   cap_cmim w=10u l=10u
+XCI3  sum   cmc   cap_cmim w=10u l=10u
+XCI4  sum   cmc   cap_cmim w=10u l=10u
 
 * -----------------------------------------------------------------------------
 * Plate switches
 * -----------------------------------------------------------------------------
 * Kept at 0.3 um: their channel charge set 32 mV of A1's 35 mV common-mode
-* error at 1 um. The ground switches close at turn-off and open 21 to 37 ns
-* later (fast_hot to slow_cold), while the outputs rest at VDD, so C_P and
-* C_M take their VDD reference from the resting outputs and not at the
-* turn-on edge.
-XMRP  platep  reset vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset to ground early in off
-XMRM  platem  reset vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRC  platecm reset vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* error at 1 um.
+XMRP  platep  onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset to ground while off
+XMRM  platem  onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRC  platecm onb   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJP  platep  on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ joined to the integrator while on
 XMJM  platem  on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMJC  platecm on    sum   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* -----------------------------------------------------------------------------
-* Plate reset timer
-* -----------------------------------------------------------------------------
-* reset = NOR(on, timer). timer is held at ground while on and charged from a
-* small source while off, so reset rises at once when on falls and falls
-* once timer has risen near VDD. reset must rise at once: C_CM's plate falls
-* about 1 ns after on, and a floating plate pulled under ground would open
-* its join switch. Its fall may be slow, since the outputs then rest at VDD,
-* so the NOR's timer input pulls down through a long, weak device, which
-* limits the current through the NOR while timer ramps. The timer's
-* capacitance is its own wiring and gates; a 50 fF MIM on it cost 2 uW.
-XMTIMSW   timersrc on    vdd      vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ source runs only while off
-XMTIMSRC  timer    vbp   timersrc vdd sg13_lv_pmos w=1u   l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/4 of the reference, 2.5 uA
-XMTIMCLR  timer    on    vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the timer while on
-XMNORP1   resetstack on    vdd    vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NOR pull-up, fast rise for the three gates
-XMNORP2   reset    timer resetstack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNORN1   reset    on    vss      vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNORN2   reset    timer vss      vss sg13_lv_nmos w=0.3u l=2u    as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak: a few uA through the NOR while timer ramps
 
 * -----------------------------------------------------------------------------
 * C_CM plate drive

@@ -1328,67 +1328,61 @@ tt and ss, both at 1.08 V and 85 C. On commit 91d87c7 it reads 39.0 to
 with A1 at 15.0 to 31.8 mV. The tone bench now also reads both op-amps' CM
 over its 80 samples (own row cm_signal).
 
-50. The plates' reference from the resting outputs
---------------------------------------------------
+50. Three attempts at A2's output CM with the tone and mismatch
+----------------------------------------------------------------
 
 Note 49 traced A2's CM error to three parts, of which the timing part is
-the largest: C_P and C_M were released from ground by onb, at the turn-on
-edge, while the outputs were already falling from VDD, so their VDD
-reference lay under VDD by an amount that followed the switching instants.
-The ground switches now take a reset of their own, a NOR of on and a timer
-that a 2.5 uA source (1/4 of the reference) ramps while the op-amp is off.
-reset rises 1.2 to 1.8 ns after on falls and falls 26 ns later at tt, 36
-at slow_cold and 21 at fast_hot, at least 30 ns before the next turn-on
-(settle decks with reset and timer saved, edited), while the outputs rest
-at VDD, so the reference is the resting VDD. C_I
-falls from 600 to 570 fF and C_F from 20 to 19 fF with it, for the CM
-loop's ringing described below. All runs below are ``signoff sim`` of
-working copies of commit 133caf4 with the extracted op-amp in both
-positions; those marked as edited ran the same decks with the capacitor
-sizes changed in the extracted netlist.
+the largest: C_P and C_M are released from ground by onb, at the turn-on
+edge, while the outputs are already falling from VDD, so their VDD
+reference lies under VDD by an amount that follows the switching instants.
+Three changes were tried, each in a working copy of commit 133caf4 and run
+by ``signoff sim`` with the extracted op-amp in both positions; those marked
+as edited ran the same decks with capacitor sizes changed in the extracted
+netlist. Each met cm_tone and each made another row worse, so none is
+taken and cm_tone stays in ``signoff/pending``.
 
-What failed on the way, in order:
+1. A timed reset (commit d82a348, reverted). The ground switches took a
+   reset of their own, a NOR of on and a timer ramped by a 2.5 uA source
+   while the op-amp is off; reset rose 1.2 to 1.8 ns after on fell and fell
+   26, 36 and 21 ns later at tt, slow_cold and fast_hot, while the outputs
+   rested at VDD (settle decks with reset and timer saved). A first timer
+   at 1.25 uA let reset fall only 7 ns before the next turn-on at
+   slow_cold, and a PMOS that snapped the timer to VDD once reset fell
+   stopped ngspice twice on a too small timestep at that instant; the
+   NOR's timer input became a weak 0.3u/2u device. With C_I at 600 fF,
+   cm_tone read 19.3 mV at worst (was 52.8) and turn-on 14.75 / 25.75 /
+   8.75 ns, but cm_ratio rose from 0.23 / 0.37 / 0.22 to 0.44 / 0.37 /
+   0.48 and the crossing fast_hot_wcs gave 1.68 against the 1.04 listed
+   (0.35 for the present circuit in the same kind of run). After the plus
+   kick there the CM lay 135, 51.6, -7.7 and -11.2 mV from its final level
+   at successive samples: the output CM lags cmc within the phase (note 47),
+   and the release at the edge, which put the outputs' early fall into the
+   reference, had damped that loop. C_I at 450 fF (edited) over-corrected
+   at slow_cold_bcs (1.03 against 0.71) and let A2's CM undershoot past
+   -50 mV at fast_hot, so turn-on read 24.1 / 26.2 ns there; 540 fF gave
+   cm_ratio 0.59 at slow_cold. C_I at 570 fF with C_F at 19 fF, which
+   keeps cmc's kick at turn-on, C_F VDD / C_I, as it was, passed every row
+   of CI's run of commit d82a348 that is met now: output CM 15.7 mV at
+   worst over the 10 seeds at the three corners (was 42.8), cm_tone 19.3
+   mV, cm_ratio within 0.5, power 0.994 mW at tt. ``make cm-crossings``
+   gave 17.5 mV at worst over the twelve crossings without mismatch. But
+   its amp_cm row read 269.5 mV at slow_cold against 50 (31.3 now): after
+   the supply ramp A2's CM swung between -519 and +525 mV over the first
+   ten cycles, with cmc between 0.17 and 0.81 V, and settled only at the
+   eleventh, where amp_cm reads from the tenth. The crossing fast_hot_wcs
+   read 1.11 and slow_cold_bcs 0.60.
+2. C_CM 4.5% under C_P and C_M (9.77 um), without the timed reset, lifts
+   the CM target by 2.25% of VDD. It gave 11.1 / -8.7 mV (A1 / A2) at tt
+   and cm_tone 27.9 mV at worst, with cm_ratio 0.22 / 0.35 / 0.22, but
+   turn-on 23.1 / 18.2 ns at tt, 33.05 / 27.15 ns at slow_cold and 10.35 /
+   10.2 ns at fast_hot against the listed 17.6 / 14.7, 27.5 / 23.4 and 8.5
+   / 8.8: the CM approaches VDD/2 from above, and a target nearer +50 mV
+   reaches the 50 mV band later.
+3. An earlier version of attempt 1, on a redrawn cell with vss shields
+   between its routing groups and a 60 fF sink kick, reached 3.5 / 5.5 mV
+   at tt but 1.0012 mW at tt against 1.0.
 
-- The first timer (1.25 uA, 1u/4u source, a PMOS that snapped timer to
-  VDD once reset fell, C_I 600 fF): cm_tone read 19.3 mV at worst over 10
-  seeds at tt, 1.08 V, 85 C (was 52.8), power 0.9952 mW, turn-on 14.75 /
-  25.75 / 8.75 ns at the three corners (was 17.6 / 27.5 / 8.8). But reset
-  fell 37.4, 59.6 and 25.9 ns after on at tt, slow_cold and fast_hot, only
-  7 ns before the next turn-on at slow_cold, so the source went to 2.5 uA
-  (19.7, 32.4 and 13.4 ns). The snap stopped ngspice twice on a too small
-  timestep at reset's fall (cmratio at tt, 5.85 us, and at fast_hot_wcs);
-  the NOR's timer input is now a weak 0.3u/2u device with no snap, whose
-  current through the NOR while timer ramps is limited to a few uA.
-- With that reference and C_I at 600 fF, cm_ratio rose from 0.23 / 0.37 /
-  0.22 to 0.44 / 0.37 / 0.48 and the crossing fast_hot_wcs gave 1.68
-  against the 1.04 listed (0.35 on the landed circuit in the same kind of
-  run). The CM errors after the plus kick there, read from the bench's
-  samples, are 135, 51.6, -7.7 and -11.2 mV from the final level: the
-  third sample grows again, as the output CM lags cmc within the phase
-  (note 47). The old release at the edge had put the outputs' early fall,
-  which follows the first stage and so cmc, into the reference, and that
-  term damped the loop.
-- C_I at 450 fF (edited): the ratio at fast_hot_wcs fell to 0.62, but
-  slow_cold_bcs rose to 1.03 against 0.71 listed, and A2's CM at
-  fast_hot undershot past -50 mV 14 ns after turn-on, so turn-on read
-  24.1 / 26.2 ns there against 8.5 / 8.8. C_I at 540 fF with C_F at 20 fF
-  gave 0.70 and 0.92 at the two crossings but cm_ratio 0.59 at slow_cold
-  and a turn-on of 21.75 ns for A2 at fast_hot, again from the undershoot.
-- The other way, without the new reset: C_CM 4.5% under C_P and C_M
-  (9.77 um) lifts the target by 2.25% of VDD, and gave 11.1 / -8.7 mV
-  (A1 / A2) at tt, cm_tone 27.9 mV at worst, cm_ratio 0.22 / 0.35 / 0.22,
-  but turn-on 23.1 / 18.2 ns at tt, 33.05 / 27.15 ns at slow_cold and
-  10.35 / 10.2 ns at fast_hot: the CM approaches VDD/2 from above, and a
-  target nearer +50 mV reaches the 50 mV band later. Left out.
-
-C_F scaled with C_I keeps cmc's kick at turn-on, C_F VDD / C_I, as it
-was. With C_I at 570 fF and C_F at 19 fF (edited) the runs gave cm_ratio
-0.36 / 0.38 / 0.40 at tt, slow_cold and fast_hot, 0.59 at slow_cold_bcs
-and 1.11 at fast_hot_wcs, turn-on 7.95 / 8.75 ns at fast_hot and 25.6 /
-25.45 ns at slow_cold, settling 38.25 / 36.65 ns at slow_cold. A2's
-turn-on at slow_cold is 8.8% over the listed 23.4 ns, and the crossing
-ratio at fast_hot_wcs 7% over 1.04; both stay within a tenth. The
-first timer on a redrawn cell, with vss shields between its routing
-groups and a 60 fF sink kick, reached 3.5 / 5.5 mV at tt but 1.0012 mW at
-tt against 1.0, and was not kept. The figures of the drawn
-cell as committed are those of CI's run (README section 5).
+The timed reset removes the timing part, and what is left to solve is the
+CM loop it leaves: underdamped after a kick at fast_hot_wcs and slow to
+start at slow_cold. ``make cm-crossings`` runs the tone at the twelve
+crossings of supply and temperature with tt, ss and ff outside CI.

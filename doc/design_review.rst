@@ -373,6 +373,11 @@ of R35. Design notes 36 to 47 hold the attempts.
        comes within 50 mV of its final VSG 3.4 / 3.7 ns after the start at
        slow_cold, 2.6 / 2.8 ns at tt and 2.05 / 2.2 ns at fast_hot (own row
        turnon_pair, at most 3 ns, missed at slow_cold and pending after three attempts, note 46).
+   * - R36
+     - A2's output CM with tone and mismatch missed 50 mV at 1.08 V, 85 C.
+     - misses a row
+     - Not mended: three attempts each broke another row (note 50).
+     - ``cmtone``: 52.97 mV, worst of 10 seeds (cm_tone, pending).
 
 5. Corner crossings
 -------------------

@@ -80,21 +80,14 @@ OPAMP = {
 # CMFB devices
 # -----------------------------------------------------------------------------
 CMFB = {
-    "XMRP":  ("n",  0.3,  0.13, 1, "platep",  "reset",   "vss"),
-    "XMRM":  ("n",  0.3,  0.13, 1, "platem",  "reset",   "vss"),
-    "XMRC":  ("n",  0.3,  0.13, 1, "platecm", "reset",   "vss"),
+    "XMRP":  ("n",  0.3,  0.13, 1, "platep",  "onb",     "vss"),
+    "XMRM":  ("n",  0.3,  0.13, 1, "platem",  "onb",     "vss"),
+    "XMRC":  ("n",  0.3,  0.13, 1, "platecm", "onb",     "vss"),
     "XMJP":  ("n",  0.3,  0.13, 1, "platep",  "on",      "sum"),
     "XMJM":  ("n",  0.3,  0.13, 1, "platem",  "on",      "sum"),
     "XMJC":  ("n",  0.3,  0.13, 1, "platecm", "on",      "sum"),
     "XMLP":  ("p",  1.0,  0.13, 1, "cmplate", "cmdelay", "vdd"),
     "XMLN":  ("n",  1.0,  0.13, 1, "cmplate", "cmdelay", "vss"),
-    "XMTIMSW":  ("p", 0.5, 0.13, 1, "timersrc", "on",    "vdd"),
-    "XMTIMSRC": ("p", 1.0, 2.0,  1, "timer",    "vbp",   "timersrc"),
-    "XMTIMCLR": ("n", 0.5, 0.13, 1, "timer",    "on",    "vss"),
-    "XMNORP1":  ("p", 1.0, 0.13, 1, "resetstack", "on",  "vdd"),
-    "XMNORP2":  ("p", 1.0, 0.13, 1, "reset",    "timer", "resetstack"),
-    "XMNORN1":  ("n", 0.5, 0.13, 1, "reset",    "on",    "vss"),
-    "XMNORN2":  ("n", 0.3, 2.0,  1, "reset",    "timer", "vss"),
     "XMA0":  ("p",  2.0,  1.0,  2, "cmtail",  "vbp",     "vdd"),
     "XMA1":  ("p", 16.0,  0.5,  4, "diodea",  "sum",     "cmtail"),
     "XMA2":  ("p", 16.0,  0.5,  4, "diodeb",  "vss",     "cmtail"),
@@ -122,15 +115,15 @@ CAPACITORS = {
     "XCD":   (5.8,  "delay",   "vss"),
     "XCSINKKICK": (5.8, "vbnloc", "sinkkick"),
     "XCDCM": (5.8,  "cmdelay", "vss"),
-    "XCFP":  (3.56, "sum",     "outp"),
-    "XCFN":  (3.56, "sum",     "outn"),
+    "XCFP":  (3.65, "sum",     "outp"),
+    "XCFN":  (3.65, "sum",     "outn"),
     "XCP":   (10.0, "platep",  "outp"),
     "XCM":   (10.0, "platem",  "outn"),
     "XCCM":  (10.0, "platecm", "cmplate"),
-    "XCI1":  (9.75, "sum",     "cmc"),
-    "XCI2":  (9.75, "sum",     "cmc"),
-    "XCI3":  (9.75, "sum",     "cmc"),
-    "XCI4":  (9.75, "sum",     "cmc"),
+    "XCI1":  (10.0, "sum",     "cmc"),
+    "XCI2":  (10.0, "sum",     "cmc"),
+    "XCI3":  (10.0, "sum",     "cmc"),
+    "XCI4":  (10.0, "sum",     "cmc"),
 }
 
 # -----------------------------------------------------------------------------
@@ -164,13 +157,12 @@ ROWS = [
     (None,    ["tap", "XMSINKP", "XMSINKN", "XMSINKN", "XMSINKP", "XMSINKP", "XMSINKN", "XMSINKN",
                "XMSINKP", "tap", "XMSINKREF", "XMREPSNK", "XMSINKREF", "tap", "XCSINKKICK", "tap",
                "XMSINKP", "XMSINKN", "XMSINKN", "XMSINKP", "XMSINKP", "XMSINKN", "XMSINKN", "XMSINKP", "tap"]),
-    (None,    ["tap", "XMRP", "XMRM", "XMRC", "XMJP", "XMJM", "XMJC", "XMLN", "XMTIMCLR", "XMNORN1", "XMNORN2", "tap",
+    (None,    ["tap", "XMRP", "XMRM", "XMRC", "XMJP", "XMJM", "XMJC", "XMLN", "tap",
                "XMA6", "XMA5", "XMA6", "XMA5", "XMA3", "XMA4", "XMA4", "XMA3", "XMA5", "XMA6", "XMA5", "XMA6",
                "tap"]),
     ("vdd",   ["tap", "dummy", "quad0", "dummy", "tap"]),
     ("vdd",   ["tap", "dummy", "quad1", "dummy", "tap"]),
-    ("vdd",   ["tap", "XMA0", "XMA1", "XMA2", "XMA2", "XMA1", "XMA1", "XMA2", "XMA2", "XMA1", "XMA0", "XMLP",
-               "XMTIMSW", "XMTIMSRC", "XMNORP1", "XMNORP2", "tap",
+    ("vdd",   ["tap", "XMA0", "XMA1", "XMA2", "XMA2", "XMA1", "XMA1", "XMA2", "XMA2", "XMA1", "XMA0", "XMLP", "tap",
                "XMA7", "XMA8", "XMA7", "XMA8", "XMA8", "XMA7", "XMA8", "XMA7", "tap",
                "XMLOADSWP", "XMLOADP", "XMCTRLP", "XMCTRLN", "XMCTRLN", "XMCTRLP", "XMLOADN",
                "XMLOADSWN", "tap", "XMPULLI1", "XMI1", "XMI3", "XMI5", "XMI7", "XMI9", "XMI11", "tap"]),
@@ -309,10 +301,9 @@ def draw_capacitor(drawing, row, x, y, side, top, bottom, active=True):
 
 
 def draw_array(drawing, row, x, names):
-    """Active units in the middle row, one ring of dummy units around them.
-
-    A smaller unit sits in its slot centred across the row, on the same base."""
-    side = max(CAPACITORS[name][0] for name in names)
+    """Active units in the middle row, one ring of dummy units around them."""
+    side = CAPACITORS[names[0]][0]
+    assert all(CAPACITORS[name][0] == side for name in names), names
     pitch_x, pitch_y = side + CAP_GAP_X, side + CAP_GAP_Y
     columns = len(names) + 2
     base = TAB + 0.6
@@ -323,8 +314,8 @@ def draw_array(drawing, row, x, names):
             if name is None:
                 draw_capacitor(drawing, row, cx, cy, side, None, None, active=False)
             else:
-                own, top, bottom = CAPACITORS[name]
-                draw_capacitor(drawing, row, cx + (side - own) / 2, cy, own, top, bottom)
+                _, top, bottom = CAPACITORS[name]
+                draw_capacitor(drawing, row, cx, cy, side, top, bottom)
     return columns * pitch_x - CAP_GAP_X + 1.2, base + 2 * pitch_y + side
 
 

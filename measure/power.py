@@ -31,7 +31,7 @@ BRANCHES = {
     },
     "atalf_cmfb": {
         "cmfb": ("tail", "mirror", "cmc"),
-        "drive": ("cmplate", "timersrc", "resetstack"),
+        "drive": ("cmplate",),
     },
 }
 

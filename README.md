@@ -64,13 +64,13 @@ The table gives the state of each block in this revision. A drawn block is check
 
 | block | schematic | drawn | DRC | LVS | extracted netlist simulated |
 |---|---|---|---|---|---|
-| atalf_amp (op-amp with CMFB) | yes | yes, 165.3 x 397.3 um | 0 errors | match, 115 devices | in every bench of both configurations, in both positions |
+| atalf_amp (op-amp with CMFB) | yes | yes, 163.2 x 391.1 um | 0 errors | match, 108 devices | in every bench of both configurations, in both positions |
 | atalf_scnet | yes | no | | | |
 | atalf_bias | yes | no | | | |
 | atalf_clk | yes | no | | | |
 | atalf_vcm | yes | no | | | |
 
-The op-amp is a PMOS-input folded cascode with an NMOS common-source second stage, Miller compensated from each output to the first-stage output through an rppd nulling resistor. While it is off, every current path is cut at a rail (tail and loads by PMOS at VDD, fold sinks and second stage by NMOS at ground), so no switch sits at a mid-rail node. The cascode gate comes from a sink and cascode replica inside the cell. At turn-on an early switch on `onb` fills the tail before the sinks switch on, the switch drive follows the phase by about 1.3 ns, and a 50 fF kick lifts the sink gate against the pull of the sinks' own sources. The nulling resistor (3.3 kOhm) is of the bias resistor's rppd, so it tracks 1/gm2 of the constant-gm reference. The CMFB is a switched-capacitor integrator whose output `cmc` drives half of the first-stage loads. Its sensing plates are grounded at turn-off by a NOR of the phase and a timer, which a 2.5 uA source ramps while the op-amp is off, and released while the outputs rest at VDD, so their VDD reference does not depend on the turn-on edge. The layout (doc/plots/layout.png, written by `make layout-plot`) places the input pair as a common-centroid quad with dummies, interdigitates sinks, loads and replica, and draws the compensation and CMFB capacitors as unit arrays with a ring of dummies tied to vss.
+The op-amp is a PMOS-input folded cascode with an NMOS common-source second stage, Miller compensated from each output to the first-stage output through an rppd nulling resistor. While it is off, every current path is cut at a rail (tail and loads by PMOS at VDD, fold sinks and second stage by NMOS at ground), so no switch sits at a mid-rail node. The cascode gate comes from a sink and cascode replica inside the cell. At turn-on an early switch on `onb` fills the tail before the sinks switch on, the switch drive follows the phase by about 1.3 ns, and a 50 fF kick lifts the sink gate against the pull of the sinks' own sources. The nulling resistor (3.3 kOhm) is of the bias resistor's rppd, so it tracks 1/gm2 of the constant-gm reference. The CMFB is a switched-capacitor integrator whose output `cmc` drives half of the first-stage loads. The layout (doc/plots/layout.png, written by `make layout-plot`) places the input pair as a common-centroid quad with dummies, interdigitates sinks, loads and replica, and draws the compensation and CMFB capacitors as unit arrays with a ring of dummies tied to vss.
 
 ## 5. Results
 
