@@ -260,6 +260,18 @@ their limits, and section 8 gives their reasons.
      - 71.8
      - 72.0
      - extracted op-amp
+   * - output CM error with the THD tone, A1 / A2 (mV)
+     - at most 50
+     - 16.9 / 40.8
+     - 9.3 / 36.3
+     - 23.4 / 40.9
+     - extracted op-amp, CI run of commit 8715a95
+   * - output CM error, 0.5 Vpp tone, 10 seeds at 1.08 V and 85 C, worst (mV)
+     - at most 50
+     - 52.81
+     - 52.97
+     -
+     - extracted op-amp, CI run of commit 8715a95, ss in the slow_cold column, missed
    * - CM error ratio a cycle after a cmc kick
      - at most 0.5
      - 0.23

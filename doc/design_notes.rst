@@ -1386,3 +1386,8 @@ The timed reset removes the timing part, and what is left to solve is the
 CM loop it leaves: underdamped after a kick at fast_hot_wcs and slow to
 start at slow_cold. ``make cm-crossings`` runs the tone at the twelve
 crossings of supply and temperature with tt, ss and ff outside CI.
+
+CI's run of commit 8715a95, with the cmtone row's 22 runs, took 2396 s of
+wall time on eight cores and 264 CPU-minutes, which would pass the 120
+minutes within which a run lands on two cores. CI's time is not reduced in
+this change.

@@ -100,6 +100,8 @@ The project's own rows come from the same run. Turn-on, C_c's change, X and the 
 | CM error ratio a cycle after a cmc kick | cmratio | at most 0.5 | 0.23 | 0.37 | 0.22 | met |
 | CM error after a 0 V start (mV) | cmratio | at most 50 | 35.0 | 31.1 | 34.3 | met |
 | CM error at the last sampling instant (mV) | settle | at most 50 | 38.6 | 34.6 | 37.9 | met |
+| output CM with the THD tone, A1 / A2 (mV) | tone | at most 50 | 16.9 / 40.8 | 9.3 / 36.3 | 23.4 / 40.9 | met |
+| output CM with a 0.5 Vpp tone, 10 seeds, 1.08 V and 85 C, worst (mV) | cmtone | at most 50 | 52.81 | 52.97 |  | missed |
 | turn-on, A1 / A2 (ns) | settle | at most 8 | 17.6 / 14.7 | 27.5 / 23.4 | 8.5 / 8.8 | missed |
 | C_c's change to 10 ns after the edge, A1 / A2 (mV) | settle | at most 10 | 118 / 126 | 136 / 144 | 61 / 77 | missed |
 | X common mode at the op-amp's start, A1 / A2 (mV) | settle | at most 350, slow_cold |  | 189 / 256 |  | met |
@@ -118,6 +120,8 @@ The project's own rows come from the same run. Turn-on, C_c's change, X and the 
 | model's -3 dB frequency (kHz) | model_corner | 460 to 540 | 499.57 | 499.54 | 499.42 | met |
 | model's gain at 50 kHz (dB) | model_corner | -0.5 to 0.5 | -0.005 | -0.005 | -0.006 | met |
 
+The two output CM rows with the tone come from CI's run of commit 8715a95, whose circuit is that of commit c6499f5. The first reads both op-amps' CM at their sampling instants over the THD tone's 80 samples. The second runs a 0.5 Vpp tone of 32 samples a period with 10 mismatch seeds at tt and at ss (wcs passives), both at 1.08 V and 85 C, and gives the worst seed of A1 and A2; A2's CM lies under VDD/2 there and misses 50 mV (`signoff/pending`, design notes 49 and 50).
+
 The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (opamp_a1_uvrms against opamp_a1_schematic_uvrms, and the same for A2, as the noise bench printed them in the same run; design note 31). The CMFB offset row simulates the CMFB schematic alone.
 
 The drawn op-amp's own row, from CI's `signoff run signoff/atalf_amp.toml` of commit c6499f5, is the worst output CM error over the last ten of 20 sampling instants of both positions: 34.8, 31.3 and 34.1 mV at tt, slow_cold and fast_hot (limit 50 mV). Its planted faults are caught: the C_CM slip (82.0 to 86.6 mV) by that row and the crossed-over pair by LVS. The filter's own planted fault, C_F2's trim unit dropped from the capacitor array, moves the model's corner to 546.7 to 546.8 kHz, and the model_corner row catches it. The supply power splits by branch as the datasheet's table gives (first stages 0.252 mW, second stages 0.346 mW, CMFB amplifiers 0.156 mW at tt).
@@ -133,3 +137,5 @@ The datasheet (doc/datasheet.rst) gives these figures with their sources, the ti
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
 The whole-filter benches are the slow ones, and both op-amp positions hold the extracted cell. CI's run of commit c6499f5 took 1192 s (19.9 minutes) of wall time on eight cores, in a fresh clone with an empty HOME, and 135.1 CPU-minutes, within the aims of 30 minutes and 150 CPU-minutes. By its CPU time it would need at least 68 minutes on two cores, which was not run. In CI's run of commit 2314335, whose benches this run repeats with two more settle prints, the benches of `signoff/atalf.toml` took, in minutes of each single-threaded run's wall time as the times of the files in its run folders give it: cm 35.2 (33 runs with the 10 seeds at each corner), tone 23.3, model 11.9, loop 11.7, cmratio 10.8, response 10.5, settle 6.2, model_corner 4.6, opamp_op 4.3, clkorder 3.7, startup 3.5, noise 0.7 and cmfb_offset 0.2, and the planted fault's three reruns of model_corner, side by side, 76 s of wall time (design notes 28, 32 and 41). The run of commit c6499f5 ended SIGNOFF OPEN for `signoff/atalf.toml` (29 of 34 rows met, the other five in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml` (both planted faults caught).
+
+CI's run of commit 8715a95, which adds the cmtone bench's 22 runs, took 2396 s (39.9 minutes) of wall time on eight cores in a fresh clone with an empty HOME and 264 CPU-minutes, past both aims of 30 minutes and 150 CPU-minutes. By its CPU time it would need at least 132 minutes on two cores, past the 120 minutes within which a CI run lands there; that was not run, and CI's time is not reduced yet. It ended SIGNOFF OPEN for `signoff/atalf.toml` (30 of 36 rows met, the others in `signoff/pending`) and SIGNOFF PASS for `signoff/atalf_amp.toml`.
