@@ -1355,9 +1355,10 @@ taken and cm_tone stays in ``signoff/pending``.
    0.48 and the crossing fast_hot_wcs gave 1.68 against the 1.04 listed
    (0.35 for the present circuit in the same kind of run). After the plus
    kick there the CM lay 135, 51.6, -7.7 and -11.2 mV from its final level
-   at successive samples: the output CM lags cmc within the phase (note 47),
-   and the release at the edge, which put the outputs' early fall into the
-   reference, had damped that loop. C_I at 450 fF (edited) over-corrected
+   at successive samples: the output CM lags cmc within the phase (note 47).
+   The release at the edge put the outputs' early fall, which follows cmc,
+   into the reference, and that term is the likely damping that the new
+   reset removed; no run isolated it. C_I at 450 fF (edited) over-corrected
    at slow_cold_bcs (1.03 against 0.71) and let A2's CM undershoot past
    -50 mV at fast_hot, so turn-on read 24.1 / 26.2 ns there; 540 fF gave
    cm_ratio 0.59 at slow_cold. C_I at 570 fF with C_F at 19 fF, which
@@ -1373,7 +1374,7 @@ taken and cm_tone stays in ``signoff/pending``.
    read 1.11 and slow_cold_bcs 0.60.
 2. C_CM 4.5% under C_P and C_M (9.77 um), without the timed reset, lifts
    the CM target by 2.25% of VDD. It gave 11.1 / -8.7 mV (A1 / A2) at tt
-   and cm_tone 27.9 mV at worst, with cm_ratio 0.22 / 0.35 / 0.22, but
+   (edited) and cm_tone 27.9 mV at worst, with cm_ratio 0.22 / 0.35 / 0.22, but
    turn-on 23.1 / 18.2 ns at tt, 33.05 / 27.15 ns at slow_cold and 10.35 /
    10.2 ns at fast_hot against the listed 17.6 / 14.7, 27.5 / 23.4 and 8.5
    / 8.8: the CM approaches VDD/2 from above, and a target nearer +50 mV
