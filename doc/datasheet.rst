@@ -139,9 +139,10 @@ positions hold the extracted atalf_amp and the other blocks their
 schematics with estimated wire loads. The noise figure is an estimate: the
 kT/C of each switched capacitor folded into 0 to 4 MHz, plus each op-amp's
 ``.noise`` in its on-state loop, weighted by the filter response. The noise
-row and four of the settling budget's own bounds (turn-on, C_c's change,
-the pair's conduction at the op-amp's start and the DM crossover) miss
-their limits, and section 8 gives their reasons.
+row, the output CM row with a 0.5 Vpp tone and mismatch at 1.08 V and
+85 C, and four of the settling budget's own bounds (turn-on, C_c's
+change, the pair's conduction at the op-amp's start and the DM crossover)
+miss their limits, and section 8 gives their reasons.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -206,7 +207,7 @@ their limits, and section 8 gives their reasons.
      - 8.3 / 31.5
      - 21.5 / 33.9
      - extracted op-amp
-   * - output CM error, 10 mismatch seeds, worst (mV)
+   * - output CM error, 10 mismatch seeds, no signal, worst (mV)
      - at most 50
      - 42.8
      - 39.5
@@ -638,6 +639,8 @@ there gives its best figure and its reason.
      - State
    * - output noise
      - The estimate is 295.0, 279.1 and 313.9 uV rms against 250. The written budget (design note 36) finds the row out of reach at 1 mW with the present network and CMFB: 1.20 mW with the tracked nulling zero, 0.94 mW only with A1's level raised and a 48 uW CMFB amplifier. Raising A1's level 1.5 times gave 236.4, 224.1 and 251.2 uV at 0.984 mW but slowed A1's settling to 44.95 ns at slow_cold, and a CMFB amplifier at 55.6 uW slowed the CM loop, so neither is taken (design notes 44 and 47).
+   * - output CM with a tone
+     - A2's output CM lies 52.97 mV from VDD/2 at ss, 1.08 V and 85 C with a 0.5 Vpp tone (worst of 10 seeds) against 50 mV. Three attempts are recorded in design note 50.
    * - turn-on
      - The output CM comes within 50 mV of VDD/2 27.5 ns after the edge at slow_cold against 8 ns. Four attempts are recorded in design notes 37 and 45.
    * - C_c's charge

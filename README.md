@@ -74,7 +74,7 @@ The op-amp is a PMOS-input folded cascode with an NMOS common-source second stag
 
 ## 5. Results
 
-The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit c6499f5 (`.ci/run` in a fresh clone), with the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response. Its 1/f part is 115.4, 116.5 and 114.4 uV of the op-amps' 259.8, 245.2 and 277.2 uV, with kT/C at 139.7, 133.2 and 147.3 uV.
+The first table lists the specification's rows. Every figure is from CI's `signoff run signoff/atalf.toml` of commit c6499f5 (`.ci/run` in a fresh clone), but the output CM row with a 0.5 Vpp tone, which is from CI's run of commit 8715a95 on the same circuit; both runs have the extracted atalf_amp in both op-amp positions and the other blocks from their schematics. The output CM rows with seeds take 10 mismatch samples at each corner. The noise figure is an estimate: the kT/C of each switched capacitor folded into 0 to 4 MHz plus each op-amp's `.noise` in its on-state loop, weighted by the filter response. Its 1/f part is 115.4, 116.5 and 114.4 uV of the op-amps' 259.8, 245.2 and 277.2 uV, with kT/C at 139.7, 133.2 and 147.3 uV.
 
 | row | bench | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,8 @@ The first table lists the specification's rows. Every figure is from CI's `signo
 | power (mW) | tone | at most 1.0, tt | 0.992 |  |  | met |
 | output noise, 85 C, estimate (uV rms) | noise | at most 250 | 295.0 | 279.1 | 313.9 | missed |
 | output CM error, A1 / A2 (mV) | cm | at most 50 | 15.4 / 35.0 | 8.3 / 31.5 | 21.5 / 33.9 | met |
-| output CM error, 10 seeds, worst (mV) | cm | at most 50 | 42.8 | 39.5 | 41.9 | met |
+| output CM error, 10 seeds, no signal, worst (mV) | cm | at most 50 | 42.8 | 39.5 | 41.9 | met without a signal; missed with a 0.5 Vpp tone (next row) |
+| output CM error, 0.5 Vpp tone, 10 seeds, 1.08 V and 85 C, worst (mV) | cmtone | at most 50 | 52.81 | 52.97 (ss) |  | missed |
 | settling to 0.1%, A1 / A2 (ns) | settle | at most 40 | 31.2 / 31.6 | 37.9 / 38.0 | 24.5 / 25.5 | met |
 | DM phase margin, A1 / A2 (deg) | loop | at least 45 | 80.5 / 76.8 | 77.5 / 74.8 | 81.9 / 77.4 | met |
 | CM phase margin, A1 / A2 (deg) | loop | at least 45 | 74.0 / 73.2 | 72.7 / 71.8 | 72.8 / 72.0 | met |
@@ -101,7 +102,6 @@ The project's own rows come from the same run. Turn-on, C_c's change, X and the 
 | CM error after a 0 V start (mV) | cmratio | at most 50 | 35.0 | 31.1 | 34.3 | met |
 | CM error at the last sampling instant (mV) | settle | at most 50 | 38.6 | 34.6 | 37.9 | met |
 | output CM with the THD tone, A1 / A2 (mV) | tone | at most 50 | 16.9 / 40.8 | 9.3 / 36.3 | 23.4 / 40.9 | met |
-| output CM with a 0.5 Vpp tone, 10 seeds, 1.08 V and 85 C, worst (mV) | cmtone | at most 50 | 52.81 | 52.97 |  | missed |
 | turn-on, A1 / A2 (ns) | settle | at most 8 | 17.6 / 14.7 | 27.5 / 23.4 | 8.5 / 8.8 | missed |
 | C_c's change to 10 ns after the edge, A1 / A2 (mV) | settle | at most 10 | 118 / 126 | 136 / 144 | 61 / 77 | missed |
 | X common mode at the op-amp's start, A1 / A2 (mV) | settle | at most 350, slow_cold |  | 189 / 256 |  | met |
@@ -120,7 +120,7 @@ The project's own rows come from the same run. Turn-on, C_c's change, X and the 
 | model's -3 dB frequency (kHz) | model_corner | 460 to 540 | 499.57 | 499.54 | 499.42 | met |
 | model's gain at 50 kHz (dB) | model_corner | -0.5 to 0.5 | -0.005 | -0.005 | -0.006 | met |
 
-The two output CM rows with the tone come from CI's run of commit 8715a95, whose circuit is that of commit c6499f5. The first reads both op-amps' CM at their sampling instants over the THD tone's 80 samples. The second runs a 0.5 Vpp tone of 32 samples a period with 10 mismatch seeds at tt and at ss (wcs passives), both at 1.08 V and 85 C, and gives the worst seed of A1 and A2; A2's CM lies under VDD/2 there and misses 50 mV (`signoff/pending`, design notes 49 and 50).
+The output CM row with the THD tone above and the first table's output CM row with a 0.5 Vpp tone come from CI's run of commit 8715a95, whose circuit is that of commit c6499f5. The first reads both op-amps' CM at their sampling instants over the THD tone's 80 samples. The second runs a 0.5 Vpp tone of 32 samples a period with 10 mismatch seeds at tt and at ss (wcs passives, in the slow_cold column), both at 1.08 V and 85 C, and gives the worst seed of A1 and A2; A2's CM lies under VDD/2 there and misses 50 mV (`signoff/pending`, design notes 49 and 50), so the specification's output CM row, which holds with mismatch and no signal at the three corners' own supplies, is missed with the tone.
 
 The device figures of opamp_op come from a schematic replica of the op-amp whose every net is held at the level of the same net in the extracted cell, because the extracted netlist numbers its devices. The role shares of the noise bench come from the schematic op-amp for the same reason; the extracted op-amp adds 2 to 3% to the op-amp noise (opamp_a1_uvrms against opamp_a1_schematic_uvrms, and the same for A2, as the noise bench printed them in the same run; design note 31). The CMFB offset row simulates the CMFB schematic alone.
 
