@@ -113,9 +113,9 @@ build/crossings/%.md: benches/%.sp $(wildcard circuits/*.spice) $(LAYOUT_GDS)
 	done
 	@mv $@.part $@
 
-# The output CM with the THD tone at the crossings of supply and temperature
-# with tt, ss and ff (outside CI); CI's cm_tone row takes ten seeds at two
-# of them.
+# The cmtone bench's output CM with its 0.5 Vpp tone, without mismatch, at
+# the twelve crossings of supply and temperature with tt, ss and ff (outside
+# CI); CI's cm_tone row takes ten seeds at two of them.
 cm-crossings: $(LAYOUT_GDS)
 	$(SIGNOFF) sim $(CONFIG) cmtone --corner tt,slow_cold,fast_hot --at vdd=1.08,1.32 --at temp=-40,85 \
 	    --samples 0 -j 2 --out build/cm_crossings

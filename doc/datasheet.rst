@@ -650,7 +650,7 @@ there gives its best figure and its reason.
    * - DM loop crossover
      - A1 crosses at 36.0 MHz at slow_cold against 45 MHz, with 77.5 degrees. Only more first-stage current raises it at the same noise (design notes 36 and 38).
    * - corner crossings
-     - A1's pair keeps 37.0 mV of headroom at ff, 1.08 V and 85 C against 50 mV, and the CM ratio reaches 0.71 and 1.04 at two crossings, through an overshoot a few cycles after the kick (design notes 43 and 47).
+     - A1's pair keeps 37.0 mV of headroom at ff, 1.08 V and 85 C against 50 mV, and the CM ratio reaches 0.71 at slow_cold_bcs against 0.5, through an overshoot a few cycles after the kick (signoff sim of the crossing on commit 6ce5f81, extracted op-amp; design notes 43 and 47). fast_hot_wcs gave 1.04 in ``make crossings`` on commit b07c87a and 0.35 when run again on commit 6ce5f81.
    * - benches on the schematic
      - cm, cmratio, settle, loop and opamp_op probe the drawn cell's inner nets by their extracted names, so they cannot run with ``--schematic``.
    * - model linearity

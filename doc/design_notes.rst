@@ -1389,6 +1389,6 @@ start at slow_cold. ``make cm-crossings`` runs the tone at the twelve
 crossings of supply and temperature with tt, ss and ff outside CI.
 
 CI's run of commit 8715a95, with the cmtone row's 22 runs, took 2396 s of
-wall time on eight cores and 264 CPU-minutes, which would pass the 120
-minutes within which a run lands on two cores. CI's time is not reduced in
+wall time on eight cores and 264 CPU-minutes; on two cores that is at
+least 132 minutes, past the 120 minutes within which a run lands. CI's time is not reduced in
 this change.

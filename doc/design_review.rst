@@ -430,6 +430,8 @@ only 14 mV (design note 43). The CM ratio reaches 0.71 at slow_cold_bcs and
 kick, because the output CM still lags cmc at the sampling instant (design
 note 47, from schematic waveforms). Both are listed in
 ``signoff/pending`` (crossing_headroom, crossing_cm_ratio) and not mended.
+Run again by ``signoff sim`` on commit 6ce5f81 (extracted op-amp), the
+two CM ratio crossings give 0.71 at slow_cold_bcs and 0.35 at fast_hot_wcs.
 The sweep of commit 1ee7409 on the schematic gave 33.9 mV for the same pair.
 
 6. Runs

@@ -132,7 +132,7 @@ The datasheet (doc/datasheet.rst) gives these figures with their sources, the ti
 
 ## 6. Use
 
-`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz), and takes about four minutes. `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), draws the op-amp (`make layout`, which writes `build/layout/atalf_amp.gds`) and runs `signoff run` on each configuration in `signoff/`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner. `make model` compiles the real-number model (`model/atalf_filter.sv`) and its testbench with Icarus Verilog, and `make model-check`, which `make test` runs first, holds the model's corner to the design script's within 0.1%, once with ideal op-amps and once with a finite gain and settling error. `make linearity` and `make noise-spectrum` run the model's long records at the three corners outside CI, with parameter sets from the `model_corner` bench, and write `build/long/linearity.md` and `build/long/noise.md`. Each run leaves its figures in `build/signoff/CONFIG.sim.BENCH/spec/` (`table.md`, `values.csv`) and each run's deck and log beside them; `signoff run` leaves `build/signoff/CONFIG/report.json`. `make crossings` runs the block benches at eight corner crossings outside CI and writes `build/crossings/table.md`. `make cmfb-offset` runs the CMFB amplifier's offset over 300 seeds at tt outside CI, and `signoff sim sweeps/power.toml power --corner tt` splits the supply power by branch.
+`make` runs the filter at the typical corner and prints its response (-3 dB frequency, gain at 50 kHz, attenuation at 2 MHz), and takes about four minutes. `make test` checks the typed capacitor section, runs the measurement tests (`pytest`), draws the op-amp (`make layout`, which writes `build/layout/atalf_amp.gds`) and runs `signoff run` on each configuration in `signoff/`. `make bench BENCH=tone CORNER=slow_cold` runs one bench at one corner. `make model` compiles the real-number model (`model/atalf_filter.sv`) and its testbench with Icarus Verilog, and `make model-check`, which `make test` runs first, holds the model's corner to the design script's within 0.1%, once with ideal op-amps and once with a finite gain and settling error. `make linearity` and `make noise-spectrum` run the model's long records at the three corners outside CI, with parameter sets from the `model_corner` bench, and write `build/long/linearity.md` and `build/long/noise.md`. Each run leaves its figures in `build/signoff/CONFIG.sim.BENCH/spec/` (`table.md`, `values.csv`) and each run's deck and log beside them; `signoff run` leaves `build/signoff/CONFIG/report.json`. `make crossings` runs the block benches at eight corner crossings outside CI and writes `build/crossings/table.md`; `make cm-crossings` runs the cmtone bench without mismatch at the twelve crossings of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C, outside CI. `make cmfb-offset` runs the CMFB amplifier's offset over 300 seeds at tt outside CI, and `signoff sim sweeps/power.toml power --corner tt` splits the supply power by branch.
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog (iverilog and vvp), KLayout with its Python module, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`, as installed on the team's machines, and Python 3 with numpy and pytest (`.ci/run` installs these two). The plots need matplotlib. The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and CI passes on it. `SIGNOFF FAIL` and `SIGNOFF ERROR` fail CI.
 
